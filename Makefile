@@ -1,0 +1,51 @@
+CELLS := input_receiver limiting_amp output_driver mod_dac bias_dac reference
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+CONFIGS := $(wildcard signoff/*.toml)
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+PYTHON ?= python3
+
+.PHONY: all netlists unit signoff test channel feedforward blocks clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+# xschem exits 1 with no netlist when several start at once without these, and comments out its top .subckt
+build/xschem/%.spice: xschem/%.sch xschem/xschemrc
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' -o build/xschem -N $*.spice $<
+	@grep -q '^\*\*\.subckt $* ' $@
+	sed -i -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends$$/.ends/' -e '/^\.end$$/d' $@
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists
+	@for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
+		signoff run $$config || exit 1; \
+	done
+
+test: netlists unit signoff
+
+channel: netlists
+	signoff sim signoff/laser_driver.toml channel --corner tt
+
+# data-dependent jitter at tt against the feed-forward capacitance
+feedforward: netlists
+	$(PYTHON) benches/feedforward_sweep.py
+
+# each block's shortest bench, by hand, at the typical corner
+blocks: netlists
+	@mkdir -p build/blocks
+	@for deck in benches/blocks/*.spice; do \
+		name=$$(basename $$deck .spice); \
+		mkdir -p build/blocks/$$name; \
+		cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/blocks/$$name/; \
+		sed 's#\.\./\.\./build/xschem/#$(CURDIR)/build/xschem/#' $$deck > build/blocks/$$name/deck.spice; \
+		(cd build/blocks/$$name && PDK=ihp-sg13g2 ngspice -b deck.spice > run.log 2>&1) || { echo "$$name failed"; exit 1; }; \
+		grep -E '^[a-z_0-9]+ *= ' build/blocks/$$name/run.log | sed "s/^/$$name: /"; \
+	done
+
+clean:
+	rm -rf build

@@ -1,0 +1,204 @@
+"""Command benches of the channel: trim at 27 C, then measure. Run as python3 -m matchtrim.bench NAME from the root."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import eye, figures, netlist, prbs, raw, trim
+from .session import Session
+
+PERIOD = 100e-12
+EDGE = 30e-12
+START = 0.2e-9
+LATEST = 0.8e-9
+PREAMBLE = [1, 0] * 4
+SKIP = 8
+
+# one stream: the trim pattern after a short preamble, then the PRBS7 after the same preamble
+TRIM_BITS = PREAMBLE + prbs.TRIM_PATTERN
+CHANNEL_BITS = TRIM_BITS + PREAMBLE + prbs.prbs(7)
+CHANNEL_START = START + len(TRIM_BITS) * PERIOD
+
+MOD_TARGET, BIAS_TARGET = 4.0e-3, 6.0e-3
+MOD_NOMINAL, BIAS_NOMINAL = 40, 27
+VF_NOMINAL = 1.85
+NOMINAL = {"vdd": 1.2, "vddh": 3.3, "temp": 27.0}
+
+JUNCTION = "v.xvcsel.vjunction#branch"
+TAIL = "xdut.tail"
+
+
+def environment(name):
+    value = os.environ.get(f"SIGNOFF_{name.upper()}")
+    if value is None:
+        raise SystemExit(f"SIGNOFF_{name.upper()} is not set: run this bench through signoff")
+    return value
+
+
+DUT = "xdut inp inn out iref mod0 mod1 mod2 mod3 mod4 mod5 bias0 bias1 bias2 bias3 bias4 bias5 vdd vddh 0 laser_driver"
+
+
+def lv_devices(root):
+    texts = [Path(environment("netlist")).read_text(), (root / "spice/laser_driver.spice").read_text(), DUT]
+    return netlist.devices(*netlist.parse(*texts))
+
+
+def deck(root, folder, saves, corner_vdd, corner_vddh):
+    bits = lambda: [f".param mod_b{bit}=0 bias_b{bit}=0" for bit in range(6)]
+    stream = prbs.pwl(CHANNEL_BITS, PERIOD, EDGE, -0.1, 0.1, start=START, rest=0.0)
+    inverse = [(time, -value) for time, value in stream]
+    codes = []
+    for group in ("mod", "bias"):
+        for bit in range(6):
+            codes += [f"v{group}{bit} {group}{bit}_drive 0 {{supply_vdd*{group}_b{bit}}}", f"r{group}{bit} {group}{bit}_drive {group}{bit} 1k"]
+    lines = [
+        "* matchtrim channel, trim pattern then PRBS7",
+        f'.include "{environment("header")}"',
+        f'.include "{environment("netlist")}"',
+        f'.include "{root / "spice/laser_driver.spice"}"',
+        f'.include "{root / "benches/vcsel.spice"}"',
+        f".param supply_vdd={corner_vdd} supply_vddh={corner_vddh} vf_offset=0",
+        *bits(),
+        ".options method=gear reltol=1e-4",
+        "vvdd vdd 0 {supply_vdd}",
+        "vvddh vddh 0 {supply_vddh}",
+        "* host reference current with its source resistance",
+        "iiref 0 iref 100u",
+        "riref iref 0 10meg",
+        *codes,
+        "* 50 ohm a side, 400 mVppd open circuit, board capacitors",
+        f"vinp inp_drive 0 pwl({prbs.pwl_text(stream)})",
+        f"vinn inn_drive 0 pwl({prbs.pwl_text(inverse)})",
+        "rinp inp_drive inp_board 50",
+        "rinn inn_drive inn_board 50",
+        "cinp inp_board inp 100n",
+        "cinn inn_board inn 100n",
+        DUT,
+        "xvcsel out 0 vcsel vf_offset={vf_offset}",
+        ".save " + " ".join(sorted(saves)),
+        ".end",
+    ]
+    path = folder / "channel.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+class Channel:
+    """The laser driver in one ngspice session, with its codes, supplies, temperature and forward voltage."""
+
+    def __init__(self, root, folder, stress=False, probes=()):
+        self.folder = folder
+        self.devices = lv_devices(root) if stress else []
+        saves = {JUNCTION, "vvdd#branch", "vvddh#branch", "inp", "inn", TAIL, *probes}
+        saves |= {node for _, terminals in self.devices for node in terminals.values() if node != "0"}
+        corner = (float(environment("vdd")), float(environment("vddh")))
+        self.session = Session(folder / "ngspice.log")
+        self.session.command(f"source {deck(root, folder, saves, *corner)}")
+        self.runs = 0
+
+    def run(self, mod, bias, temp, vdd, vddh, vf_offset=0.0, stop=None):
+        changes = {f"mod_b{bit}": (mod >> bit) & 1 for bit in range(6)} | {f"bias_b{bit}": (bias >> bit) & 1 for bit in range(6)}
+        changes |= {"supply_vdd": vdd, "supply_vddh": vddh, "vf_offset": vf_offset}
+        for name, value in changes.items():
+            self.session.command(f"alterparam {name}={value}")
+        self.session.command("reset")
+        # reset brings back the header's temperature
+        self.session.command(f"option temp={temp}")
+        self.session.command(f"tran 2p {stop or START + len(TRIM_BITS) * PERIOD + LATEST + 50e-12}")
+        self.runs += 1
+        return self.session.vector("time"), self.session.vector(JUNCTION)
+
+    def trim_eye(self, mod, bias, temp, vdd, vddh, vf_offset=0.0):
+        time, current = self.run(mod, bias, temp, vdd, vddh, vf_offset)
+        return eye.eye_centre(time, current, TRIM_BITS, PERIOD, START, SKIP, LATEST)
+
+    def trim(self):
+        """Codes for 4 mA of modulation and 6 mA of mean current at 27 C and nominal supplies."""
+        at = dict(NOMINAL)
+        mod, seen_mod = trim.search(lambda code: self.trim_eye(code, BIAS_NOMINAL, **at).amplitude, MOD_TARGET, 32, 48)
+        bias, seen_bias = trim.search(lambda code: self.trim_eye(mod, code, **at).mean, BIAS_TARGET, 20, 34)
+        return mod, bias
+
+
+def _print(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def channel(root, folder):
+    bench = Channel(root, folder, stress=True)
+    mod, bias = bench.trim()
+    vdd, vddh, temp = float(environment("vdd")), float(environment("vddh")), float(environment("temp"))
+    stop = CHANNEL_START + len(CHANNEL_BITS[len(TRIM_BITS):]) * PERIOD + LATEST + 50e-12
+    time, current = bench.run(mod, bias, temp, vdd, vddh, stop=stop)
+    bits = CHANNEL_BITS[len(TRIM_BITS):]
+    found = eye.eye_centre(time, current, bits, PERIOD, CHANNEL_START, SKIP, LATEST)
+    spread = eye.jitter(time, current, found, bits, PERIOD, CHANNEL_START, SKIP)
+    window = time >= CHANNEL_START + SKIP * PERIOD
+    supply = -(np.trapezoid(bench.session.vector("vvdd#branch")[window], time[window]) * vdd
+               + np.trapezoid(bench.session.vector("vvddh#branch")[window], time[window]) * vddh) / (time[window][-1] - time[window][0])
+    pins = bench.session.vector("inp")[window] - bench.session.vector("inn")[window]
+    worst, device, pair = netlist.stress(bench.devices, bench.session.vector)
+    print(f"worst lv pair: {device} {pair}")
+    _print("errors", found.errors)
+    _print("eye_height_ma", found.height * 1e3)
+    _print("ddj_ps", spread * 1e12)
+    _print("lv_stress_v", worst)
+    _print("power_mw", supply * 1e3)
+    _print("input_mvpp", (pins.max() - pins.min()) * 1e3)
+    _print("dac_mirror_vsd_min_v", vddh - bench.session.vector(TAIL).max())
+    _print("amplitude_ma", found.amplitude * 1e3)
+    _print("mean_ma", found.mean * 1e3)
+    _print("mod_code", mod)
+    _print("bias_code", bias)
+
+
+def trimmed(root, folder):
+    bench = Channel(root, folder)
+    mod, bias = bench.trim()
+    vdd, vddh, temp = float(environment("vdd")), float(environment("vddh")), float(environment("temp"))
+    eyes = {vf: bench.trim_eye(mod, bias, temp, vdd, vddh, vf - VF_NOMINAL) for vf in (1.6, VF_NOMINAL, 2.3)}
+    for vf, found in eyes.items():
+        _print(f"mod_vf{vf * 100:.0f}_ma", found.amplitude * 1e3)
+        _print(f"bias_vf{vf * 100:.0f}_ma", found.mean * 1e3)
+    _print("mod_ma", figures.farthest([found.amplitude for found in eyes.values()], MOD_TARGET) * 1e3)
+    _print("bias_ma", figures.farthest([found.mean for found in eyes.values()], BIAS_TARGET) * 1e3)
+    nominal = bench.trim_eye(MOD_NOMINAL, BIAS_NOMINAL, temp, vdd, vddh)
+    _print("mod_untrimmed_ma", nominal.amplitude * 1e3)
+    _print("bias_untrimmed_ma", nominal.mean * 1e3)
+    _print("mod_code", mod)
+    _print("bias_code", bias)
+
+
+def flatness(root, folder):
+    bench = Channel(root, folder)
+    mod, bias = bench.trim()
+    vdd, vddh, temp = float(environment("vdd")), float(environment("vddh")), float(environment("temp"))
+    sweep = np.round(np.arange(1.6, 2.55, 0.1), 2)
+    amplitudes = []
+    for vf in sweep:
+        amplitudes.append(bench.trim_eye(mod, bias, temp, vdd, vddh, vf - VF_NOMINAL).amplitude)
+        _print(f"mod_vf{vf * 100:.0f}_ma", amplitudes[-1] * 1e3)
+    _print("mod_change_pct", figures.spread_pct(amplitudes[:8]))
+    _print("mod_change_2v5_pct", figures.spread_pct(amplitudes))
+
+
+def supply_order(root, folder):
+    """Post script of the supply-order deck: the largest lv stress over its whole run."""
+    vectors = raw.read(folder / "supply_order.raw")
+    worst, device, pair = netlist.stress(lv_devices(root), raw.voltage(vectors))
+    print(f"worst lv pair: {device} {pair}")
+    _print("lv_stress_v", worst)
+
+
+def main(argv):
+    benches = {"channel": channel, "trim": trimmed, "flatness": flatness, "supply_order": supply_order}
+    if len(argv) != 2 or argv[1] not in benches:
+        raise SystemExit(f"usage: python3 -m matchtrim.bench {{{','.join(benches)}}}")
+    root, folder = Path.cwd(), Path(environment("dir"))
+    benches[argv[1]](root, folder)
+
+
+if __name__ == "__main__":
+    main(sys.argv)

@@ -1,0 +1,137 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {ipin.sym} -400 -400 0 0 {name=p1 lab=mod0}
+C {ipin.sym} -400 -380 0 0 {name=p2 lab=mod1}
+C {ipin.sym} -400 -360 0 0 {name=p3 lab=mod2}
+C {ipin.sym} -400 -340 0 0 {name=p4 lab=mod3}
+C {ipin.sym} -400 -320 0 0 {name=p5 lab=mod4}
+C {ipin.sym} -400 -300 0 0 {name=p6 lab=mod5}
+C {ipin.sym} -400 -280 0 0 {name=p7 lab=nbias}
+C {opin.sym} -400 -260 0 0 {name=p8 lab=iout}
+C {iopin.sym} -400 -240 0 0 {name=p9 lab=vdd}
+C {iopin.sym} -400 -220 0 0 {name=p10 lab=vddh}
+C {iopin.sym} -400 -200 0 0 {name=p11 lab=vss}
+T {output mirror 8:17} 0 -700 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -560 0 0 {name=M20 l=0.5u w=50u ng=10 m=8 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -590 0 1 {name=l12 sig_type=std_logic lab=vddh}
+C {lab_pin.sym} -20 -560 0 0 {name=l13 sig_type=std_logic lab=pgate}
+C {lab_pin.sym} 20 -530 0 1 {name=l14 sig_type=std_logic lab=pgate}
+C {lab_pin.sym} 20 -560 0 1 {name=l15 sig_type=std_logic lab=vddh}
+T {4 mA at 0.25 V, short L keeps the tail node light} 90 -570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -560 0 0 {name=M21 l=0.5u w=50u ng=10 m=17 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 -590 0 1 {name=l16 sig_type=std_logic lab=vddh}
+C {lab_pin.sym} 380 -560 0 0 {name=l17 sig_type=std_logic lab=pgate}
+C {lab_pin.sym} 420 -530 0 1 {name=l18 sig_type=std_logic lab=iout}
+C {lab_pin.sym} 420 -560 0 1 {name=l19 sig_type=std_logic lab=vddh}
+T {cascode} 0 -420 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -340 0 0 {name=M10 l=0.45u w=600u ng=60 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -370 0 1 {name=l20 sig_type=std_logic lab=pgate}
+C {lab_pin.sym} -20 -340 0 0 {name=l21 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 -310 0 1 {name=l22 sig_type=std_logic lab=sum}
+C {lab_pin.sym} 20 -340 0 1 {name=l23 sig_type=std_logic lab=vss}
+T {5 uA/um at code 63} 90 -350 0 0 0.2 0.2 {}
+T {bit sources and switches} 0 -220 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -100 0 0 {name=M30 l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -130 0 1 {name=l24 sig_type=std_logic lab=sum}
+C {lab_pin.sym} -20 -100 0 0 {name=l25 sig_type=std_logic lab=gate0}
+C {lab_pin.sym} 20 -70 0 1 {name=l26 sig_type=std_logic lab=tap0}
+C {lab_pin.sym} 20 -100 0 1 {name=l27 sig_type=std_logic lab=vss}
+T {in the drain, off the unit gate} 90 -110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 60 0 0 {name=M0 l=0.5u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 30 0 1 {name=l28 sig_type=std_logic lab=tap0}
+C {lab_pin.sym} -20 60 0 0 {name=l29 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 20 90 0 1 {name=l30 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 60 0 1 {name=l31 sig_type=std_logic lab=vss}
+T {50 uA, one diode finger} 90 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -100 0 0 {name=M31 l=0.13u w=5u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 -130 0 1 {name=l32 sig_type=std_logic lab=sum}
+C {lab_pin.sym} 280 -100 0 0 {name=l33 sig_type=std_logic lab=gate1}
+C {lab_pin.sym} 320 -70 0 1 {name=l34 sig_type=std_logic lab=tap1}
+C {lab_pin.sym} 320 -100 0 1 {name=l35 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 60 0 0 {name=M1 l=0.5u w=5u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 30 0 1 {name=l36 sig_type=std_logic lab=tap1}
+C {lab_pin.sym} 280 60 0 0 {name=l37 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 320 90 0 1 {name=l38 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 320 60 0 1 {name=l39 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -100 0 0 {name=M32 l=0.13u w=5u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 -130 0 1 {name=l40 sig_type=std_logic lab=sum}
+C {lab_pin.sym} 580 -100 0 0 {name=l41 sig_type=std_logic lab=gate2}
+C {lab_pin.sym} 620 -70 0 1 {name=l42 sig_type=std_logic lab=tap2}
+C {lab_pin.sym} 620 -100 0 1 {name=l43 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 60 0 0 {name=M2 l=0.5u w=5u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 30 0 1 {name=l44 sig_type=std_logic lab=tap2}
+C {lab_pin.sym} 580 60 0 0 {name=l45 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 620 90 0 1 {name=l46 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 620 60 0 1 {name=l47 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -100 0 0 {name=M33 l=0.13u w=5u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 -130 0 1 {name=l48 sig_type=std_logic lab=sum}
+C {lab_pin.sym} 880 -100 0 0 {name=l49 sig_type=std_logic lab=gate3}
+C {lab_pin.sym} 920 -70 0 1 {name=l50 sig_type=std_logic lab=tap3}
+C {lab_pin.sym} 920 -100 0 1 {name=l51 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 60 0 0 {name=M3 l=0.5u w=5u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 30 0 1 {name=l52 sig_type=std_logic lab=tap3}
+C {lab_pin.sym} 880 60 0 0 {name=l53 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 920 90 0 1 {name=l54 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 920 60 0 1 {name=l55 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -100 0 0 {name=M34 l=0.13u w=5u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 -130 0 1 {name=l56 sig_type=std_logic lab=sum}
+C {lab_pin.sym} 1180 -100 0 0 {name=l57 sig_type=std_logic lab=gate4}
+C {lab_pin.sym} 1220 -70 0 1 {name=l58 sig_type=std_logic lab=tap4}
+C {lab_pin.sym} 1220 -100 0 1 {name=l59 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 60 0 0 {name=M4 l=0.5u w=5u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 30 0 1 {name=l60 sig_type=std_logic lab=tap4}
+C {lab_pin.sym} 1180 60 0 0 {name=l61 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 1220 90 0 1 {name=l62 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1220 60 0 1 {name=l63 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -100 0 0 {name=M35 l=0.13u w=5u ng=1 m=32 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 -130 0 1 {name=l64 sig_type=std_logic lab=sum}
+C {lab_pin.sym} 1480 -100 0 0 {name=l65 sig_type=std_logic lab=gate5}
+C {lab_pin.sym} 1520 -70 0 1 {name=l66 sig_type=std_logic lab=tap5}
+C {lab_pin.sym} 1520 -100 0 1 {name=l67 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 60 0 0 {name=M5 l=0.5u w=5u ng=1 m=32 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 30 0 1 {name=l68 sig_type=std_logic lab=tap5}
+C {lab_pin.sym} 1480 60 0 0 {name=l69 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 1520 90 0 1 {name=l70 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1520 60 0 1 {name=l71 sig_type=std_logic lab=vss}
+T {code gate dividers, 0.95 of the pin} -100 330 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 0 400 0 0 {name=R10 w=0.5e-6 l=3.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 370 0 1 {name=ld0a sig_type=std_logic lab=mod0}
+C {lab_pin.sym} 0 430 0 1 {name=ld0b sig_type=std_logic lab=gate0}
+C {sg13g2_pr/rppd.sym} 0 520 0 0 {name=R20 w=0.5e-6 l=73.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 490 0 1 {name=ld0c sig_type=std_logic lab=gate0}
+C {lab_pin.sym} 0 550 0 1 {name=ld0d sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 300 400 0 0 {name=R11 w=0.5e-6 l=3.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 300 370 0 1 {name=ld1a sig_type=std_logic lab=mod1}
+C {lab_pin.sym} 300 430 0 1 {name=ld1b sig_type=std_logic lab=gate1}
+C {sg13g2_pr/rppd.sym} 300 520 0 0 {name=R21 w=0.5e-6 l=73.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 300 490 0 1 {name=ld1c sig_type=std_logic lab=gate1}
+C {lab_pin.sym} 300 550 0 1 {name=ld1d sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 600 400 0 0 {name=R12 w=0.5e-6 l=3.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 370 0 1 {name=ld2a sig_type=std_logic lab=mod2}
+C {lab_pin.sym} 600 430 0 1 {name=ld2b sig_type=std_logic lab=gate2}
+C {sg13g2_pr/rppd.sym} 600 520 0 0 {name=R22 w=0.5e-6 l=73.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 490 0 1 {name=ld2c sig_type=std_logic lab=gate2}
+C {lab_pin.sym} 600 550 0 1 {name=ld2d sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 900 400 0 0 {name=R13 w=0.5e-6 l=3.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 900 370 0 1 {name=ld3a sig_type=std_logic lab=mod3}
+C {lab_pin.sym} 900 430 0 1 {name=ld3b sig_type=std_logic lab=gate3}
+C {sg13g2_pr/rppd.sym} 900 520 0 0 {name=R23 w=0.5e-6 l=73.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 900 490 0 1 {name=ld3c sig_type=std_logic lab=gate3}
+C {lab_pin.sym} 900 550 0 1 {name=ld3d sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 1200 400 0 0 {name=R14 w=0.5e-6 l=3.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 370 0 1 {name=ld4a sig_type=std_logic lab=mod4}
+C {lab_pin.sym} 1200 430 0 1 {name=ld4b sig_type=std_logic lab=gate4}
+C {sg13g2_pr/rppd.sym} 1200 520 0 0 {name=R24 w=0.5e-6 l=73.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 490 0 1 {name=ld4c sig_type=std_logic lab=gate4}
+C {lab_pin.sym} 1200 550 0 1 {name=ld4d sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 1500 400 0 0 {name=R15 w=0.5e-6 l=3.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1500 370 0 1 {name=ld5a sig_type=std_logic lab=mod5}
+C {lab_pin.sym} 1500 430 0 1 {name=ld5b sig_type=std_logic lab=gate5}
+C {sg13g2_pr/rppd.sym} 1500 520 0 0 {name=R25 w=0.5e-6 l=73.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1500 490 0 1 {name=ld5c sig_type=std_logic lab=gate5}
+C {lab_pin.sym} 1500 550 0 1 {name=ld5d sig_type=std_logic lab=vss}
+T {2k over 38k keeps a gate 60 mV under vdd, and a floating pin reads 0} 40 390 0 0 0.2 0.2 {}
