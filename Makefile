@@ -42,9 +42,9 @@ blocks: netlists
 		name=$$(basename $$deck .spice); \
 		mkdir -p build/blocks/$$name; \
 		cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/blocks/$$name/; \
-		sed 's#\.\./\.\./build/xschem/#$(CURDIR)/build/xschem/#' $$deck > build/blocks/$$name/deck.spice; \
+		sed -e 's#\.\./\.\./build/xschem/#$(CURDIR)/build/xschem/#' -e 's#\.\./vcsel\.spice#$(CURDIR)/benches/vcsel.spice#' $$deck > build/blocks/$$name/deck.spice; \
 		(cd build/blocks/$$name && PDK=ihp-sg13g2 ngspice -b deck.spice > run.log 2>&1) || { echo "$$name failed"; exit 1; }; \
-		grep -E '^[a-z_0-9]+ *= ' build/blocks/$$name/run.log | sed "s/^/$$name: /"; \
+		grep -E '^[a-z][a-z_0-9]* = [-0-9]' build/blocks/$$name/run.log | sed "s/^/$$name: /"; \
 	done
 
 clean:

@@ -4,6 +4,7 @@ Each value gets a copy of the cell netlists with both feed-forward cap_cmim (C2 
 runs on it through signoff. Run from the project root after `make netlists`: python3 benches/feedforward_sweep.py
 """
 
+import csv
 import math
 import re
 import shutil
@@ -13,7 +14,7 @@ from pathlib import Path
 
 DENSITY = 1.5e-15 / 1e-12      # cap_cmim, F per m2
 VALUES = [0.0, 0.5e-12, 0.75e-12, 1.0e-12, 1.25e-12]
-FIGURES = ("errors", "eye_height_ma", "ddj_ps", "mod_code")
+FIGURES = ("function_tt", "eye_height", "ddj", "power")
 
 
 def variant(source, folder, capacitance):
@@ -33,12 +34,16 @@ def variant(source, folder, capacitance):
     driver.write_text(text)
 
 
-def figures(log):
-    found = dict(re.findall(r"(\w+)=([-\d.e+]+)", log.split("channel tt:", 1)[-1].split("\n", 1)[0]))
-    missing = [name for name in FIGURES if name not in found]
+def figures(folder):
+    """The rows' figures from the table that signoff leaves for datasheets."""
+    table = folder / "spec" / "values.csv"
+    if not table.exists():
+        raise SystemExit(f"signoff left no {table}")
+    rows = {row["row"]: float(row["value"]) for row in csv.DictReader(table.open()) if row["where"] == "tt"}
+    missing = [name for name in FIGURES if name not in rows]
     if missing:
-        raise SystemExit(f"the channel bench printed no {', '.join(missing)}:\n{log}")
-    return [float(found[name]) for name in FIGURES]
+        raise SystemExit(f"{table} has no row {', '.join(missing)}")
+    return [rows[name] for name in FIGURES]
 
 
 def main():
@@ -47,17 +52,16 @@ def main():
     for capacitance in VALUES:
         folder = base / f"ff{capacitance * 1e15:.0f}"
         variant(source, folder / "cells", capacitance)
-        done = subprocess.run(["signoff", "sim", "signoff/laser_driver.toml", "channel", "--corner", "tt",
+        subprocess.run(["signoff", "sim", "signoff/laser_driver.toml", "channel", "--corner", "tt",
                                "-D", f"netlists={folder / 'cells'}", "--out", str(folder / "signoff")],
-                              capture_output=True, text=True)
-        if done.returncode != 0:
-            raise SystemExit(f"signoff sim failed at {capacitance * 1e15:.0f} fF:\n{done.stdout}{done.stderr}")
-        rows.append([capacitance * 1e15, *figures(done.stdout)])
+                       capture_output=True, text=True)
+        # signoff sim exits 1 when a row is missed, which is expected on the way; only missing figures fail
+        rows.append([capacitance * 1e15, *figures(folder / "signoff")])
         print(f"{rows[-1][0]:.0f} fF: " + ", ".join(f"{name} = {value:g}" for name, value in zip(FIGURES, rows[-1][1:])), flush=True)
-    print("\n| feed-forward (fF) | errors | eye height (mA) | DDJ (ps) | mod code |")
+    print("\n| feed-forward (fF) | bit errors | eye height (mA) | DDJ (ps) | power (mW) |")
     print("|---|---|---|---|---|")
     for row in rows:
-        print(f"| {row[0]:.0f} | {row[1]:.0f} | {row[2]:.2f} | {row[3]:.1f} | {row[4]:.0f} |")
+        print(f"| {row[0]:.0f} | {row[1]:.0f} | {row[2]:.2f} | {row[3]:.1f} | {row[4]:.1f} |")
 
 
 if __name__ == "__main__":

@@ -68,3 +68,37 @@ With 20 ns supply ramps, the bit switches of the mod_dac coupled enough charge i
 source resistance to lift it 34 mV above vdd. Board supplies ramp in microseconds, so the bench now uses 1 us ramps.
 Its time step was also 20 ps over the whole 9.5 us run, which took 12 minutes; a 0.2 ns step with the data source's
 own breakpoints takes about a minute.
+
+Code pins at the limit
+----------------------
+With the code pins wired straight to the bit-switch gates, a pin at vdd (1.26 V at ff) rode on about 0.7 mV of
+data-rate ripple coupled from the summing node and nbias through its 1 kohm source, and the largest lv stress read
+1.2615 V against 1.26 V. Each code pin now reaches its switch gate through a 2 kohm over 38 kohm rppd divider, which
+holds the gate 60 mV under the pin and also reads a floating pin as 0.
+
+Slow dummy branch
+-----------------
+The first dummy load (440 ohm, chosen so the dummy cascode saw the same drain voltage as out) swung 1.4 V with a time
+constant of about 0.66 ns. Through the 1 pF feed-forward capacitor it moved the out-side switch gate by about 100 mV
+with pattern history, and the flat levels of long runs spread by 0.4 mA. The dummy load is now 40 ohm, so both gates
+swing alike.
+
+Pre-driver time constant
+------------------------
+With 50 ohm loads at 16 mA and the switch and feed-forward load on each gate, a single bit took a gate only about half
+way. The loads are 40 ohm at 20 mA, which keeps the 0.8 V swing and shortens the gate time constant. It costs 12 mW,
+and the channel at tt is at 129.8 mW against 130 mW.
+
+Sensitivity to the feed-forward value
+-------------------------------------
+After the changes above, the feed-forward optimum at tt is narrow: 0.75 pF gives 25.5 ps of jitter, 1.0 pF 14.6 ps
+and 1.25 pF 35.1 ps. The feed-forward charge follows the pre-driver swing and not the DAC current, so the trim moves
+the modulation code to make up for it, and at ss and ff the same capacitor no longer fits. This is the cause of the
+open eye and jitter rows at ss and ff.
+
+Neutralisation in the front end
+-------------------------------
+Cross-coupled neutralising capacitors equal to Cgd (36 to 61 fF) raised the limiting amplifier's small-signal
+bandwidth from 2.7 to 3.1 GHz, but lowered the channel's eye height at tt in every placement tried (3.04 to 3.06 mA
+against 3.10 mA). The stages are limiting with gains near 2, so their Miller factor is small, and for most of an edge
+the capacitor only adds load. The front end carries no neutralisation.

@@ -81,3 +81,52 @@ First review
        difference reads 0% for a sweep that rises and comes back.
      - Flatness is the spread over every point, 100 (max - min) / mean, and the model error is absolute.
      - Unit tests in ``tests/test_figures.py`` with rising, falling and non-monotonic sweeps.
+
+Second review
+-------------
+
+A second reading of the plan and the specification worked four more cases by hand. Each held for the plan as it
+stood, and each is entered here with the fix the design carries and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 40 30 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - SR1
+     - high
+     - ss, 3.15 V, -20 C. The trim measured only at Vf = 1.85 V and the flatness row judged only the relative spread,
+       so a die at 3.84 mA after trim that sagged 4.5% towards Vf = 2.3 V passed both rows while the VCSEL got
+       3.67 mA, 8% low. The accuracy budget gave forward voltage no share of the 5%.
+     - The trim bench measures every condition at Vf = 1.6, 1.85 and 2.3 V, and ``mod_ma`` and ``bias_ma`` are the
+       values farthest from 4 mA and 6 mA. Forward voltage is thereby judged inside the 5% of the trim rows.
+     - Rows ``mod_trimmed`` and ``bias_trimmed``, with the per-Vf figures printed beside them.
+   * - SR2
+     - high
+     - ss, -20 C, vdd = 1.14 V. Pre-driver cascode gates taken from the vdd domain sit at 1.14 V at most, which puts
+       the lv pair's drains near 0.14 V and starves the pair and its 20 mA tail.
+     - The cascode gate vcn is made inside the output driver from vddh: the reference's sink current ib_vcn is
+       mirrored by hv PMOS into an hv NMOS diode over an lv NMOS diode, which gives about 1.77 V at tt. ib_vcn stops
+       when vdd is down or iref is absent, so vcn then collapses to about 0.1 V.
+     - ``channel`` at ss (85 C) in CI. One channel run at ss, -20 C and 1.14 V outside CI gave 0 bit errors, with an
+       eye height of 1.69 mA and 39 ps of jitter that miss their rows as they do at ss, 85 C. The corner crossings
+       are on the pending list.
+   * - SR3
+     - medium
+     - Any corner. A 600 um out cascode carrying only a small keep-alive during zeros must move its source by about
+       0.35 V on every transition, about one bit of charging at 4 mA, and no speed budget held it.
+     - The bias current enters at the out cascode's source, so that cascode carries 4 to 8 mA and stays on through
+       zeros. In the first integrated runs at tt its source moved about 80 mV between levels.
+     - ``channel`` rows ``eye_height`` and ``ddj`` at every corner.
+   * - SR4
+     - medium
+     - vdd = 1.26 V, vddh = 3.45 V, data running, iref not yet on. No CML stage draws current, so every CML output
+       rests at vdd and a coupled edge passes 1.26 V. The switch keep-alive is off too.
+     - Every CML output has an rppd bleeder to vss, so it rests at least 20 mV below vdd with no tail current. The
+       switch drains and the tail have 50 kohm rppd pull-ups to vddh, so nothing floats with every bias absent.
+     - ``supply_order`` bench, row ``lv_stress_supply_order``: after both supply orders it removes iref, starts data,
+       and brings iref back while the data runs.
