@@ -122,14 +122,24 @@ class Channel:
         return mod, bias
 
 
+def conditions():
+    """Temperature and supplies of this run: the corner's, with the row's own conditions applied."""
+    return float(environment("temp")), float(environment("vdd")), float(environment("vddh"))
+
+
 def _print(name, value):
     print(f"{name} = {value:.6g}")
+
+
+def _print_codes(mod, bias):
+    _print("mod_code", mod)
+    _print("bias_code", bias)
 
 
 def channel(root, folder):
     bench = Channel(root, folder, stress=True)
     mod, bias = bench.trim()
-    vdd, vddh, temp = float(environment("vdd")), float(environment("vddh")), float(environment("temp"))
+    temp, vdd, vddh = conditions()
     stop = CHANNEL_START + len(CHANNEL_BITS[len(TRIM_BITS):]) * PERIOD + LATEST + 50e-12
     time, current = bench.run(mod, bias, temp, vdd, vddh, stop=stop)
     bits = CHANNEL_BITS[len(TRIM_BITS):]
@@ -150,14 +160,13 @@ def channel(root, folder):
     _print("dac_mirror_vsd_min_v", vddh - bench.session.vector(TAIL).max())
     _print("amplitude_ma", found.amplitude * 1e3)
     _print("mean_ma", found.mean * 1e3)
-    _print("mod_code", mod)
-    _print("bias_code", bias)
+    _print_codes(mod, bias)
 
 
 def trimmed(root, folder):
     bench = Channel(root, folder)
     mod, bias = bench.trim()
-    vdd, vddh, temp = float(environment("vdd")), float(environment("vddh")), float(environment("temp"))
+    temp, vdd, vddh = conditions()
     eyes = {vf: bench.trim_eye(mod, bias, temp, vdd, vddh, vf - VF_NOMINAL) for vf in (1.6, VF_NOMINAL, 2.3)}
     for vf, found in eyes.items():
         _print(f"mod_vf{vf * 100:.0f}_ma", found.amplitude * 1e3)
@@ -167,14 +176,13 @@ def trimmed(root, folder):
     nominal = bench.trim_eye(MOD_NOMINAL, BIAS_NOMINAL, temp, vdd, vddh)
     _print("mod_untrimmed_ma", nominal.amplitude * 1e3)
     _print("bias_untrimmed_ma", nominal.mean * 1e3)
-    _print("mod_code", mod)
-    _print("bias_code", bias)
+    _print_codes(mod, bias)
 
 
 def flatness(root, folder):
     bench = Channel(root, folder)
     mod, bias = bench.trim()
-    vdd, vddh, temp = float(environment("vdd")), float(environment("vddh")), float(environment("temp"))
+    temp, vdd, vddh = conditions()
     sweep = np.round(np.arange(1.6, 2.55, 0.1), 2)
     amplitudes = []
     for vf in sweep:

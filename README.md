@@ -139,7 +139,7 @@ configuration in `signoff/`):
 
 `make feedforward` makes the table above, and `make blocks` runs each block's own bench in `benches/blocks/` at tt.
 
-A whole CI run (`.ci/run`) took CI_WALL_TIME on eight cores.
+A whole CI run (`.ci/run` in a fresh clone, empty HOME) took 509 s of wall time on eight cores, against an aim of 30 minutes.
 
 ## Repository
 
