@@ -2,7 +2,9 @@ Design notes
 ============
 
 Each entry is a failure met while designing, with its cause and the fix that the design now carries. Figures come
-from schematic simulations at the typical corner unless a corner is named.
+from the schematic, at the typical corner unless a corner is named, in runs made outside CI while designing: the
+block benches in ``benches/blocks`` and the channel, trim and flatness benches of ``matchtrim.bench`` driven by hand
+with the kit's models. They were not repeated on the final design unless the README quotes them.
 
 DAC unit width
 --------------
