@@ -1,15 +1,20 @@
 CELLS := input_receiver limiting_amp output_driver mod_dac bias_dac reference
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+DRAWN := mod_dac output_driver
+LAYOUTS := $(DRAWN:%=build/gds/%.gds)
+MERGED := $(DRAWN:%=build/merged/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 PYTHON ?= python3
 
-.PHONY: all netlists unit signoff test channel feedforward blocks clean
+.PHONY: all netlists layouts pictures unit signoff test channel feedforward blocks clean
 
-all: netlists
+all: netlists layouts
 
 netlists: $(NETLISTS)
+
+layouts: $(LAYOUTS) $(MERGED)
 
 # xschem exits 1 with no netlist when several start at once without these, and comments out its top .subckt
 build/xschem/%.spice: xschem/%.sch xschem/xschemrc
@@ -21,18 +26,35 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+# one KLayout script a drawn block, with the kit's PCells
+build/gds/%.gds: layout/%.py
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r $<
+
+# capacitance extraction, then one device for each group of parallel fingers
+build/extracted/%.spice: build/gds/%.gds build/xschem/%.spice signoff/%.toml
+	signoff extract signoff/$*.toml $*
+
+build/merged/%.spice: build/extracted/%.spice matchtrim/extraction.py
+	$(PYTHON) -m matchtrim.extraction $< $@
+
+# layout pictures in doc/
+pictures: $(LAYOUTS)
+	@for cell in $(DRAWN); do \
+		KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/render.py -rd gds=build/gds/$$cell.gds -rd png=doc/$${cell}_layout.png || exit 1; \
+	done
+
+signoff: netlists layouts
 	@for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
 		signoff run $$config || exit 1; \
 	done
 
 test: netlists unit signoff
 
-channel: netlists
+channel: netlists layouts
 	signoff sim signoff/laser_driver.toml channel --corner tt
 
 # data-dependent jitter at tt against the feed-forward capacitance
-feedforward: netlists
+feedforward: netlists layouts
 	$(PYTHON) benches/feedforward_sweep.py
 
 # each block's shortest bench, by hand, at the typical corner

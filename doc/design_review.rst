@@ -130,3 +130,185 @@ stood, and each is entered here with the fix the design carries and the run that
        switch drains and the tail have 50 kohm rppd pull-ups to vddh, so nothing floats with every bias absent.
      - ``supply_order`` bench, row ``lv_stress_supply_order``: after both supply orders it removes iref, starts data,
        and brings iref back while the data runs.
+
+Review of the first cut
+-----------------------
+
+The landed first cut was simulated at tt, ss and ff from its schematic netlists, with extra probes on the output
+stage and the DACs. The fixes below are the ones the revised output stage carries.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 40 30 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - FC1
+     - high
+     - Every corner. Most of the eye-centre amplitude was edge charge from the feed-forward: 2.9 mA at tt with the
+       mod code at 0, 19 to 28 uA a code at the eye centre against the DAC's 100, trims at codes 36, 17 and 63.
+     - The steering cascodes carry only the modulation and a keep-alive, the bias has its own cascode, and no DAC
+       mirror drain sits on a cascode source. The channel bench prints the settled amplitude of long runs, the
+       eye-centre amplitude of the trim pattern against it and the settled step per code.
+     - ``channel`` rows ``edge_share``, ``step_per_code`` and ``mod_code_range`` at every corner; ``mod_trimmed``.
+   * - FC2
+     - high
+     - Every corner. The switch gates took 130 to 200 ps from 10 to 90% and a single bit reached 59 to 74% of the
+       swing, with 1 pF of feed-forward on a 40 ohm load.
+     - 34 ohm loads at 20 mA and 0.8 pF of feed-forward. The block bench prints the gate edges, the single-bit reach
+       and the main path's delay.
+     - ``benches/blocks/output_driver.spice`` at ss, by hand (design notes, output stage).
+   * - FC3
+     - high
+     - ss and ff. The eye closed on a different pattern at each corner, over-driven at ss and under-driven at ff.
+     - Follows FC1 and FC2.
+     - ``channel`` rows ``eye_height`` and ``ddj`` at every corner.
+   * - FC4
+     - high
+     - tt and ff over -20 to 85 C. The eye-centre amplitude at a fixed code moved -14 to +13% while the static DAC
+       current moved 1%, because the pre-driver swing fell 14 to 22% with temperature.
+     - The pre-driver pair is widened and driven with a larger swing so that it steers its whole tail at both ends.
+       The channel bench prints the pre-driver swing at -20 and 85 C.
+     - ``channel`` row ``swing_temperature``; ``mod_trimmed``.
+   * - FC5
+     - medium
+     - ff, 85 C. 0.42 mA of the tail leaked through the off switch, so the modulation was 8% low.
+     - The off level sits at most 0.15 V in source-gate below the tail, from the level-shift resistor and the switch
+       width. The block bench prints the off-switch current.
+     - ``benches/blocks/output_driver.spice`` at ff and 85 C, by hand.
+   * - FC6
+     - medium
+     - tt and ff. The out cascode's source, where the bias entered, moved 108 and 184 mV with the data, and the bias
+       mirror's output moved with it.
+     - The bias reaches out through its own hv PMOS cascode (M18), so the bias mirror's drain no longer sees the
+       data. This replaces the fix of SR3.
+     - ``channel`` row ``bias_movement``; the bench also prints the tail's movement.
+   * - FC7
+     - medium
+     - ff, code 63: the mod DAC mirror kept 0.19 V against 0.25 V of saturation voltage. ss, 3.15 V, Vf 2.3 V: the
+       out cascode kept 16 mV.
+     - The output mirror is twice as wide (32 units of 50 um against 4 in the diode), the switches are wider, and the
+       cascode gate is set so that the switch drains sit about 0.45 V under vddh.
+     - ``channel`` prints ``dac_mirror_vsd_min_v``; row ``flatness`` at ss; row ``mod_code_range``.
+   * - FC8
+     - medium
+     - ss at 85 and -20 C. The pre-driver tail was 86 mV short of saturation and the limiting amplifier's tails were
+       in triode.
+     - The pre-driver pair is 240 um, so its source sits higher, and the limiting amplifier is resized for tail room
+       at ss and both temperature ends.
+     - Each block's bench at the corner crossings (design notes).
+   * - FC9
+     - medium
+     - tt. 129.8 mW against the 130 mW limit.
+     - The DACs' reference sides run at a quarter of the first cut's current (12.5 uA units, mirrors of 8), and the
+       bias DAC supplies the bias less the out side's keep-alive.
+     - ``channel`` row ``power`` at tt.
+   * - FC10
+     - medium
+     - The trim search extrapolated one line from codes 32 and 48 and could end on a code whose neighbour across the
+       target was never measured.
+     - Secant steps until two measured neighbouring codes bracket the target, then the nearer; a target beyond the
+       range is an error naming the corner and the values at codes 0 and 63.
+     - ``tests/test_trim.py``: a bent and a flat curve, a target beyond each end, unequal values in both orders.
+
+Review of the revised output stage
+----------------------------------
+
+A reading of the revised plan against the first cut's figures worked five cases by hand. Each is fixed in the plan
+and in the design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 40 30 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - OS1
+     - high
+     - A 15 ps gate time constant on 0.5 pF needs 30 ohm and 27 mA, over the power limit, and 20 mA on 30 ohm gives
+       only 0.54 V of swing.
+     - 20 mA on 34 ohm, about 0.7 V of swing. The gate is judged by the single-bit reach at ss, not by a time
+       constant.
+     - ``benches/blocks/output_driver.spice`` at ss; ``channel`` row ``power``.
+   * - OS2
+     - high
+     - A balanced 0.3 pF with the mod code at 0 still leaves 1.9 mA at the eye centre, so a code-0 bound cannot hold.
+     - No code-0 figure. The settled amplitude, the step per code and the eye-centre amplitude against the settled
+       one at the trimmed code are printed instead.
+     - ``channel`` rows ``edge_share`` and ``step_per_code``.
+   * - OS3
+     - high
+     - Bias at the steering cascode's source moves with the total current, and a 0.45 mA keep-alive lets the source
+       move 0.2 to 0.27 V on every edge.
+     - The bias has its own cascode. The keep-alive is 1.7 mA a side from long lv PMOS sources at vddh, which keep
+       their current within 0.1 mA as the source node moves.
+     - ``channel`` row ``bias_movement``; the block bench's main-path delay.
+   * - OS4
+     - high
+     - The 1000 um cascode kept 16 mV at ss, 3.15 V and Vf 2.3 V, and the DAC mirror sat at its saturation voltage.
+     - Headroom rebuilt at ss, 85 C, code 52 for every device, with the cascode source about 0.45 V under vddh.
+     - Row ``flatness`` at ss over temperature; ``flatness_2v5`` is expected to stay a reported miss.
+   * - OS5
+     - high
+     - The text took the pre-driver cascode gate from the vdd domain, which starves the pair at ss, -20 C, 1.14 V.
+     - The gate vcn is made on the vddh side from a vdd-domain current, as built since the first cut.
+     - ``supply_order`` and the corner crossings.
+
+Probe of the revised output stage
+---------------------------------
+
+The revised stage was tried roughly on the first cut's netlists before it was designed. Its findings set the levers
+that the design uses.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 40 30 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - PR1
+     - high
+     - Feed-forward at the charge-balance value (0.2 to 0.4 pF) left the eye under 1 mA and 42 to 99 ps of jitter;
+       0.8 to 1.0 pF was best but trimmed at codes 27, 51 and 63.
+     - The value comes from the sweep on the new stage, judged also by the edge share at the trimmed code.
+     - ``make feedforward`` (table in the README); ``channel`` row ``edge_share``.
+   * - PR2
+     - medium
+     - With 2 mA of keep-alive a 500 um cascode's source still moved 0.20 to 0.25 V, and a 1000 um cascode loaded out.
+     - 250 um cascodes, keep-alive 1.7 mA, and a small source node with no DAC drain on it.
+     - The block bench's main-path delay.
+   * - PR3
+     - medium
+     - 0.5 pF of gate load plus 0.4 pF of feed-forward took 94 ps from 10 to 90% on 34 ohm.
+     - The capacitor is bounded by the single-bit reach at ss.
+     - ``benches/blocks/output_driver.spice`` at ss.
+   * - PR4
+     - medium
+     - The settled step was 60 to 66 uA a code because the DAC mirror kept only 0.14 to 0.20 V.
+     - Wider output mirror and a lower cascode source, so the tail sits about 0.3 V under vddh.
+     - ``channel`` row ``step_per_code``.
+   * - PR5
+     - high
+     - The main path lagged the gates by 40 ps, behind 0.6 to 0.76 pF on the cascode source.
+     - No DAC drain and no wide keep-alive on the cascode source; 250 um cascodes.
+     - The block bench prints ``main_path_delay_ps``.
+   * - PR6
+     - high
+     - An rppd keep-alive gave up about 1 mA whenever its branch conducted, so the settled swing was 3.52 mA for a
+       4.50 mA switch swing.
+     - The keep-alive is an lv PMOS current source with its bulk at vddh.
+     - ``channel`` row ``step_per_code``.
+   * - PR7
+     - medium
+     - Every probe drew 133 to 155 mW at tt and ff.
+     - The DAC reference sides cut from about 10 to 3 mW before the keep-alive is spent.
+     - ``channel`` row ``power`` at tt.

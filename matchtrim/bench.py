@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import eye, figures, netlist, prbs, raw, trim
+from . import eye, figures, netlist, prbs, raw, settled, trim
 from .session import Session
 
 PERIOD = 100e-12
@@ -22,12 +22,18 @@ CHANNEL_BITS = TRIM_BITS + PREAMBLE + prbs.prbs(7)
 CHANNEL_START = START + len(TRIM_BITS) * PERIOD
 
 MOD_TARGET, BIAS_TARGET = 4.0e-3, 6.0e-3
-MOD_NOMINAL, BIAS_NOMINAL = 40, 27
+MOD_NOMINAL, BIAS_NOMINAL = 40, 25
 VF_NOMINAL = 1.85
 NOMINAL = {"vdd": 1.2, "vddh": 3.3, "temp": 27.0}
 
 JUNCTION = "v.xvcsel.vjunction#branch"
 TAIL = "xdut.tail"
+BIAS_NODE = "xdut.bias_node"
+GATE = "xdut.xdriver.gate_out"
+# the bias DAC stays a schematic cell, so its output device keeps its name in every run
+BIAS_MIRROR = "@n.xdut.xbias.xm21.nsg13_lv_pmos[ids]"
+STEP_CODES = (38, 42)
+TEMPERATURE_ENDS = (-20.0, 85.0)
 
 
 def environment(name):
@@ -88,7 +94,7 @@ def deck(root, folder, saves, corner_vdd, corner_vddh):
 class Channel:
     """The laser driver in one ngspice session, with its codes, supplies, temperature and forward voltage."""
 
-    def __init__(self, root, folder, stress=False, probes=()):
+    def __init__(self, root, folder, stress=False, probes=(GATE,)):
         self.folder = folder
         self.devices = lv_devices(root) if stress else []
         saves = {JUNCTION, "vvdd#branch", "vvddh#branch", "inp", "inn", TAIL, *probes}
@@ -117,9 +123,32 @@ class Channel:
     def trim(self):
         """Codes for 4 mA of modulation and 6 mA of mean current at 27 C and nominal supplies."""
         at = dict(NOMINAL)
-        mod, seen_mod = trim.search(lambda code: self.trim_eye(code, BIAS_NOMINAL, **at).amplitude, MOD_TARGET, 32, 48)
-        bias, seen_bias = trim.search(lambda code: self.trim_eye(mod, code, **at).mean, BIAS_TARGET, 20, 34)
+        try:
+            mod, _ = trim.search(lambda code: self.trim_eye(code, BIAS_NOMINAL, **at).amplitude, MOD_TARGET, 32, 48)
+            bias, _ = trim.search(lambda code: self.trim_eye(mod, code, **at).mean, BIAS_TARGET, 18, 32)
+        except trim.OutOfRange as error:
+            raise SystemExit(f"trim at corner {os.environ.get('SIGNOFF_CORNER', '?')}: {error}")
         return mod, bias
+
+    def trim_settled(self, mod, bias, temp, vdd, vddh):
+        """Settled levels of the trim pattern's runs of five, and the pre-driver swing over it."""
+        time, current = self.run(mod, bias, temp, vdd, vddh)
+        found = eye.eye_centre(time, current, TRIM_BITS, PERIOD, START, SKIP, LATEST)
+        levels = settled.settled(time, current, TRIM_BITS, PERIOD, START, found.delay, SKIP)
+        window = time >= START + SKIP * PERIOD
+        gate = self.session.vector(GATE)[window]
+        return levels, float(gate.max() - gate.min())
+
+
+def fixed_codes():
+    """Codes given by the feed-forward sweep in MATCHTRIM_CODES ("mod,bias"), in place of a trim."""
+    text = os.environ.get("MATCHTRIM_CODES")
+    if not text:
+        return None
+    codes = [int(word) for word in text.split(",")]
+    if len(codes) != 2 or not all(0 <= code <= 63 for code in codes):
+        raise SystemExit(f"MATCHTRIM_CODES must be two codes from 0 to 63, not '{text}'")
+    return tuple(codes)
 
 
 def conditions():
@@ -137,8 +166,8 @@ def _print_codes(mod, bias):
 
 
 def channel(root, folder):
-    bench = Channel(root, folder, stress=True)
-    mod, bias = bench.trim()
+    bench = Channel(root, folder, stress=True, probes=(GATE, BIAS_NODE, BIAS_MIRROR))
+    mod, bias = fixed_codes() or bench.trim()
     temp, vdd, vddh = conditions()
     stop = CHANNEL_START + len(CHANNEL_BITS[len(TRIM_BITS):]) * PERIOD + LATEST + 50e-12
     time, current = bench.run(mod, bias, temp, vdd, vddh, stop=stop)
@@ -150,6 +179,18 @@ def channel(root, folder):
                + np.trapezoid(bench.session.vector("vvddh#branch")[window], time[window]) * vddh) / (time[window][-1] - time[window][0])
     pins = bench.session.vector("inp")[window] - bench.session.vector("inn")[window]
     worst, device, pair = netlist.stress(bench.devices, bench.session.vector)
+
+    # what sets the modulation: the settled long runs against the eye centre of the trim pattern
+    long_runs = settled.settled(time, current, bits, PERIOD, CHANNEL_START, found.delay, SKIP)
+    pattern = eye.eye_centre(time, current, TRIM_BITS, PERIOD, START, SKIP, LATEST)
+    mirror = bench.session.vector(BIAS_MIRROR)[window]
+    tail = bench.session.vector(TAIL)[window]
+    bias_node = bench.session.vector(BIAS_NODE)[window]
+
+    # settled step per code, and the pre-driver swing at both temperature ends
+    steps = {code: bench.trim_settled(code, bias, temp, vdd, vddh)[0].amplitude for code in STEP_CODES}
+    swings = [bench.trim_settled(mod, bias, end, vdd, vddh)[1] for end in TEMPERATURE_ENDS]
+
     print(f"worst lv pair: {device} {pair}")
     _print("errors", found.errors)
     _print("eye_height_ma", found.height * 1e3)
@@ -157,9 +198,19 @@ def channel(root, folder):
     _print("lv_stress_v", worst)
     _print("power_mw", supply * 1e3)
     _print("input_mvpp", (pins.max() - pins.min()) * 1e3)
-    _print("dac_mirror_vsd_min_v", vddh - bench.session.vector(TAIL).max())
+    _print("dac_mirror_vsd_min_v", vddh - tail.max())
     _print("amplitude_ma", found.amplitude * 1e3)
     _print("mean_ma", found.mean * 1e3)
+    _print("settled_ma", long_runs.amplitude * 1e3)
+    _print("pattern_amplitude_ma", pattern.amplitude * 1e3)
+    _print("edge_share_pct", settled.share_pct(pattern.amplitude, long_runs.amplitude))
+    _print("step_ua", settled.step_per_code(steps) * 1e6)
+    _print("swing_cold_v", swings[0])
+    _print("swing_hot_v", swings[1])
+    _print("swing_change_pct", figures.spread_pct(swings))
+    _print("bias_movement_pct", settled.movement_pct(mirror, mirror.mean()))
+    _print("tail_movement_mv", (tail.max() - tail.min()) * 1e3)
+    _print("bias_node_movement_mv", (bias_node.max() - bias_node.min()) * 1e3)
     _print_codes(mod, bias)
 
 

@@ -1,26 +1,76 @@
-"""The trim search: two measured codes, a straight line between them, then the nearer of two neighbours."""
+"""The trim search: secant steps from two measured codes until two neighbouring codes bracket the target."""
+
+import math
 
 
-def search(measure, target, first, second, lowest=0, highest=63):
+class OutOfRange(ValueError):
+    """The target lies beyond the value at the lowest or the highest code."""
+
+    def __init__(self, lowest, low, highest, high, target):
+        super().__init__(f"target {target:.6g} is outside the code range ({lowest}: {low:.6g}, {highest}: {high:.6g})")
+        self.low, self.high, self.target = low, high, target
+
+
+def search(measure, target, first, second, lowest=0, highest=63, limit=12):
     """The code whose measured value is nearest the target, and every (code, value) measured on the way.
 
     A plain successive approximation keeps the largest code below the target and so leaves a whole step of error.
-    Here the interpolated code is rounded, measured, and compared with its neighbour on the far side of the target.
+    Here the search ends only when codes c and c + 1 are both measured with the target between their values,
+    and the nearer of the two is kept. A target beyond either end of the range raises OutOfRange.
     """
     if first == second:
         raise ValueError("the two first codes must differ")
+    if not lowest <= min(first, second) <= max(first, second) <= highest:
+        raise ValueError(f"the first codes {first} and {second} must lie in {lowest} to {highest}")
+    if not math.isfinite(target):
+        raise ValueError(f"the target {target} is not a number")
     seen = {}
 
     def value(code):
         if code not in seen:
-            seen[code] = float(measure(code))
+            measured = float(measure(code))
+            if not math.isfinite(measured):
+                raise ValueError(f"the measurement at code {code} is not a number ({measured})")
+            seen[code] = measured
         return seen[code]
 
-    slope = (value(second) - value(first)) / (second - first)
-    if slope <= 0:
-        raise ValueError(f"the measured value does not rise with the code ({first}: {seen[first]}, {second}: {seen[second]})")
-    code = min(highest, max(lowest, round(first + (target - value(first)) / slope)))
-    neighbour = code + 1 if value(code) < target else code - 1
-    if lowest <= neighbour <= highest and abs(value(neighbour) - target) < abs(value(code) - target):
-        code = neighbour
-    return code, seen
+    def rising(low, high):
+        slope = (value(high) - value(low)) / (high - low)
+        if slope <= 0:
+            raise ValueError(f"the measured value does not rise with the code ({low}: {seen[low]}, {high}: {seen[high]})")
+        return slope
+
+    value(first)
+    value(second)
+    # every pass measures a new code, and the bound also stops a search that would repeat itself
+    for _ in range(limit - 1):
+        codes = sorted(seen)
+        for low, high in zip(codes, codes[1:]):
+            rising(low, high)
+        below = [code for code in codes if seen[code] <= target]
+        above = [code for code in codes if seen[code] >= target]
+
+        # done
+        if below and above and above[0] - below[-1] <= 1:
+            low, high = below[-1], above[0]
+            return (low if target - seen[low] <= seen[high] - target else high), seen
+
+        # ends of the range
+        if not above and highest in seen:
+            raise OutOfRange(lowest, value(lowest), highest, seen[highest], target)
+        if not below and lowest in seen:
+            raise OutOfRange(lowest, seen[lowest], highest, value(highest), target)
+        if len(seen) >= limit:
+            break
+
+        # secant through the two latest codes
+        low, high = sorted(list(seen)[-2:])
+        code = round(low + (target - seen[low]) / rising(low, high))
+        if below and above:
+            code = min(above[0] - 1, max(below[-1] + 1, code))
+        code = min(highest, max(lowest, code))
+        if code in seen:
+            # a step that lands on a measured code would repeat itself, so move one code toward the target
+            code = code + 1 if seen[code] < target else code - 1
+        value(code)
+    raise ValueError(f"no two neighbouring codes bracket {target:.6g} after {len(seen)} measurements: {seen}")

@@ -20,8 +20,7 @@ xwire_rx_n rx_n vss cparasitic c=10f
 xwire_la_p la_p vss cparasitic c=25f
 xwire_la_n la_n vss cparasitic c=25f
 
-* wire loads, estimates: DAC outputs into the steering stage
-xwire_tail tail vss cparasitic c=30f
+* wire loads, estimates: bias DAC output into the steering stage
 xwire_bias bias_node vss cparasitic c=30f
 
 * wire loads, estimates: bias distribution

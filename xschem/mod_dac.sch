@@ -15,14 +15,14 @@ C {opin.sym} -400 -260 0 0 {name=p8 lab=iout}
 C {iopin.sym} -400 -240 0 0 {name=p9 lab=vdd}
 C {iopin.sym} -400 -220 0 0 {name=p10 lab=vddh}
 C {iopin.sym} -400 -200 0 0 {name=p11 lab=vss}
-T {output mirror 8:17} 0 -700 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -560 0 0 {name=M20 l=0.5u w=50u ng=10 m=8 model=sg13_lv_pmos spiceprefix=X}
+T {output mirror 4:32} 0 -700 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -560 0 0 {name=M20 l=0.5u w=50u ng=10 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -590 0 1 {name=l12 sig_type=std_logic lab=vddh}
 C {lab_pin.sym} -20 -560 0 0 {name=l13 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 20 -530 0 1 {name=l14 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 20 -560 0 1 {name=l15 sig_type=std_logic lab=vddh}
-T {4 mA at 0.25 V, short L keeps the tail node light} 90 -570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -560 0 0 {name=M21 l=0.5u w=50u ng=10 m=17 model=sg13_lv_pmos spiceprefix=X}
+T {5.2 mA at 0.25 V, short L keeps the tail node light} 90 -570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -560 0 0 {name=M21 l=0.5u w=50u ng=10 m=32 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -590 0 1 {name=l16 sig_type=std_logic lab=vddh}
 C {lab_pin.sym} 380 -560 0 0 {name=l17 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 420 -530 0 1 {name=l18 sig_type=std_logic lab=iout}
@@ -43,10 +43,10 @@ C {lab_pin.sym} 20 -100 0 1 {name=l27 sig_type=std_logic lab=vss}
 T {in the drain, off the unit gate} 90 -110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 60 0 0 {name=M0 l=0.5u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=l28 sig_type=std_logic lab=tap0}
-C {lab_pin.sym} -20 60 0 0 {name=l29 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} -20 60 0 0 {name=l29 sig_type=std_logic lab=nunit}
 C {lab_pin.sym} 20 90 0 1 {name=l30 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 60 0 1 {name=l31 sig_type=std_logic lab=vss}
-T {50 uA, one diode finger} 90 50 0 0 0.2 0.2 {}
+T {12.5 uA, one unit-diode finger} 90 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 -100 0 0 {name=M31 l=0.13u w=5u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -130 0 1 {name=l32 sig_type=std_logic lab=sum}
 C {lab_pin.sym} 280 -100 0 0 {name=l33 sig_type=std_logic lab=gate1}
@@ -54,7 +54,7 @@ C {lab_pin.sym} 320 -70 0 1 {name=l34 sig_type=std_logic lab=tap1}
 C {lab_pin.sym} 320 -100 0 1 {name=l35 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 60 0 0 {name=M1 l=0.5u w=5u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 30 0 1 {name=l36 sig_type=std_logic lab=tap1}
-C {lab_pin.sym} 280 60 0 0 {name=l37 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 280 60 0 0 {name=l37 sig_type=std_logic lab=nunit}
 C {lab_pin.sym} 320 90 0 1 {name=l38 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 60 0 1 {name=l39 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 -100 0 0 {name=M32 l=0.13u w=5u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
@@ -64,7 +64,7 @@ C {lab_pin.sym} 620 -70 0 1 {name=l42 sig_type=std_logic lab=tap2}
 C {lab_pin.sym} 620 -100 0 1 {name=l43 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 60 0 0 {name=M2 l=0.5u w=5u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 30 0 1 {name=l44 sig_type=std_logic lab=tap2}
-C {lab_pin.sym} 580 60 0 0 {name=l45 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 580 60 0 0 {name=l45 sig_type=std_logic lab=nunit}
 C {lab_pin.sym} 620 90 0 1 {name=l46 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 60 0 1 {name=l47 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 -100 0 0 {name=M33 l=0.13u w=5u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
@@ -74,7 +74,7 @@ C {lab_pin.sym} 920 -70 0 1 {name=l50 sig_type=std_logic lab=tap3}
 C {lab_pin.sym} 920 -100 0 1 {name=l51 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 60 0 0 {name=M3 l=0.5u w=5u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 30 0 1 {name=l52 sig_type=std_logic lab=tap3}
-C {lab_pin.sym} 880 60 0 0 {name=l53 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 880 60 0 0 {name=l53 sig_type=std_logic lab=nunit}
 C {lab_pin.sym} 920 90 0 1 {name=l54 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 920 60 0 1 {name=l55 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -100 0 0 {name=M34 l=0.13u w=5u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
@@ -84,7 +84,7 @@ C {lab_pin.sym} 1220 -70 0 1 {name=l58 sig_type=std_logic lab=tap4}
 C {lab_pin.sym} 1220 -100 0 1 {name=l59 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 60 0 0 {name=M4 l=0.5u w=5u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 30 0 1 {name=l60 sig_type=std_logic lab=tap4}
-C {lab_pin.sym} 1180 60 0 0 {name=l61 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 1180 60 0 0 {name=l61 sig_type=std_logic lab=nunit}
 C {lab_pin.sym} 1220 90 0 1 {name=l62 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 60 0 1 {name=l63 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -100 0 0 {name=M35 l=0.13u w=5u ng=1 m=32 model=sg13_lv_nmos spiceprefix=X}
@@ -94,7 +94,7 @@ C {lab_pin.sym} 1520 -70 0 1 {name=l66 sig_type=std_logic lab=tap5}
 C {lab_pin.sym} 1520 -100 0 1 {name=l67 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 60 0 0 {name=M5 l=0.5u w=5u ng=1 m=32 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 30 0 1 {name=l68 sig_type=std_logic lab=tap5}
-C {lab_pin.sym} 1480 60 0 0 {name=l69 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 1480 60 0 0 {name=l69 sig_type=std_logic lab=nunit}
 C {lab_pin.sym} 1520 90 0 1 {name=l70 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1520 60 0 1 {name=l71 sig_type=std_logic lab=vss}
 T {code gate dividers, 0.95 of the pin} -100 330 0 0 0.3 0.3 {}
@@ -135,3 +135,32 @@ C {sg13g2_pr/rppd.sym} 1500 520 0 0 {name=R25 w=0.5e-6 l=73.7e-6 model=rppd body
 C {lab_pin.sym} 1500 490 0 1 {name=ld5c sig_type=std_logic lab=gate5}
 C {lab_pin.sym} 1500 550 0 1 {name=ld5d sig_type=std_logic lab=vss}
 T {2k over 38k keeps a gate 60 mV under vdd, and a floating pin reads 0} 40 390 0 0 0.2 0.2 {}
+T {unit reference} 800 -700 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -380 0 0 {name=M6 l=0.5u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 -410 0 1 {name=lu1 sig_type=std_logic lab=pcopy}
+C {lab_pin.sym} 780 -380 0 0 {name=lu2 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 820 -350 0 1 {name=lu3 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 820 -380 0 1 {name=lu4 sig_type=std_logic lab=vss}
+T {50 uA, one nbias finger} 890 -390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -560 0 0 {name=M8 l=1u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 -590 0 1 {name=lu5 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 820 -530 0 1 {name=lu6 sig_type=std_logic lab=pcopy}
+C {lab_pin.sym} 780 -560 0 0 {name=lu7 sig_type=std_logic lab=pcopy}
+C {lab_pin.sym} 820 -560 0 1 {name=lu8 sig_type=std_logic lab=vdd}
+T {wide, so the copy stays saturated at ss} 890 -570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -560 0 0 {name=M9 l=1u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1120 -590 0 1 {name=lu9 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1120 -530 0 1 {name=lu10 sig_type=std_logic lab=nunit}
+C {lab_pin.sym} 1080 -560 0 0 {name=lu11 sig_type=std_logic lab=pcopy}
+C {lab_pin.sym} 1120 -560 0 1 {name=lu12 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -380 0 0 {name=M7 l=0.5u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 -410 0 1 {name=lu13 sig_type=std_logic lab=nunit}
+C {lab_pin.sym} 1080 -380 0 0 {name=lu14 sig_type=std_logic lab=nunit}
+C {lab_pin.sym} 1120 -350 0 1 {name=lu15 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1120 -380 0 1 {name=lu16 sig_type=std_logic lab=vss}
+T {four unit fingers at 12.5 uA, so the units
+run at a quarter of the nbias density} 1190 -390 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 400 -700 0 0 {name=C1 model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 400 -730 0 1 {name=lu17 sig_type=std_logic lab=vddh}
+C {lab_pin.sym} 400 -670 0 1 {name=lu18 sig_type=std_logic lab=pgate}
+T {1.4 pF, holds pgate against the tail's Cgd} 460 -690 0 0 0.2 0.2 {}
