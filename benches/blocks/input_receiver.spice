@@ -1,13 +1,16 @@
-input_receiver bench: receiver alone from a 10 Gb/s pattern
+input_receiver bench: receiver from a 10 Gb/s pattern into the limiting amplifier
 .lib cornerMOSlv.lib mos_tt
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .include ../../build/xschem/input_receiver.spice
+.include ../../build/xschem/limiting_amp.spice
 .param vdd=1.2 vddh=3.3
 
 vsup vdd 0 {vdd}
-iref vdd nbias 100u
+vsup_next vdd_next 0 {vdd}
+vsup_ref vdd_ref 0 {vdd}
+iref vdd_ref nbias 100u
 xref nbias nbias 0 0 sg13_lv_nmos w=10u l=0.5u ng=2 m=1
 
 * 400 mVppd open circuit, 50 ohm a side, board coupling caps
@@ -44,164 +47,77 @@ cacn an inn 100n
 
 xrx inp inn outp outn nbias vdd 0 input_receiver
 
-* limiting_amp input estimate, 100 um pair with miller
-cop outp 0 200f
-con outn 0 200f
+* next stage: the limiting amplifier on its own supply
+* pre-driver input estimate, 460 fF a side from its gate charge over 0.4 V
+xwire_p outp 0 cparasitic c=10f
+xwire_n outn 0 cparasitic c=10f
+xla outp outn lap lan nbias vdd_next 0 limiting_amp
+clap lap 0 460f
+clan lan 0 460f
 
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
+save inp inn outp outn nbias vdd i(vsup) xrx.tail @n.xrx.xm3.nsg13_lv_nmos[vsat]
 tran 1p 7.6n
 
-let st1 = vecmax(abs(v(outn)-v(inp)))
-let st2 = vecmax(abs(v(outn)-v(xrx.tail)))
-let st3 = vecmax(abs(v(outn)-0))
-let st4 = vecmax(abs(v(inp)-v(xrx.tail)))
-let st5 = vecmax(abs(v(inp)-0))
-let st6 = vecmax(abs(v(xrx.tail)-0))
-let st7 = vecmax(abs(v(outp)-v(inn)))
-let st8 = vecmax(abs(v(outp)-v(xrx.tail)))
-let st9 = vecmax(abs(v(outp)-0))
-let st10 = vecmax(abs(v(inn)-v(xrx.tail)))
-let st11 = vecmax(abs(v(inn)-0))
-let st12 = vecmax(abs(v(xrx.tail)-0))
-let st13 = vecmax(abs(v(xrx.tail)-v(nbias)))
-let st14 = vecmax(abs(v(xrx.tail)-0))
-let st15 = vecmax(abs(v(xrx.tail)-0))
-let st16 = vecmax(abs(v(nbias)-0))
-let st17 = vecmax(abs(v(nbias)-0))
-let st18 = vecmax(abs(v(nbias)-0))
-let st19 = vecmax(abs(v(nbias)-0))
-let st20 = vecmax(abs(v(nbias)-0))
-let st21 = vecmax(abs(v(nbias)-0))
-let stress = vector(21)
-let stress[0] = st1
-let stress[1] = st2
-let stress[2] = st3
-let stress[3] = st4
-let stress[4] = st5
-let stress[5] = st6
-let stress[6] = st7
-let stress[7] = st8
-let stress[8] = st9
-let stress[9] = st10
-let stress[10] = st11
-let stress[11] = st12
-let stress[12] = st13
-let stress[13] = st14
-let stress[14] = st15
-let stress[15] = st16
-let stress[16] = st17
-let stress[17] = st18
-let stress[18] = st19
-let stress[19] = st20
-let stress[20] = st21
-let lv_stress_v = vecmax(stress)
+* lv terminal pairs
+let lv = vecmax(abs(outn - inp))
+let lv = max(lv, vecmax(abs(outn - xrx.tail)))
+let lv = max(lv, vecmax(abs(outn)))
+let lv = max(lv, vecmax(abs(inp - xrx.tail)))
+let lv = max(lv, vecmax(abs(inp)))
+let lv = max(lv, vecmax(abs(outp - inn)))
+let lv = max(lv, vecmax(abs(outp - xrx.tail)))
+let lv = max(lv, vecmax(abs(outp)))
+let lv = max(lv, vecmax(abs(inn - xrx.tail)))
+let lv = max(lv, vecmax(abs(inn)))
+let lv = max(lv, vecmax(abs(xrx.tail - nbias)))
+let lv = max(lv, vecmax(abs(xrx.tail)))
+let lv = max(lv, vecmax(abs(nbias)))
+let lv_stress_v = lv
 
 let ui = 100p
 let t0 = 200p
-let nbits = 72
 let tstart = t0 + 8*ui
-let tstop = t0 + nbits*ui
+let tstop = t0 + 72*ui
 let vin = v(inp) - v(inn)
 let od = v(outp) - v(outn)
 meas tran pin_max max vin from=$&tstart to=$&tstop
 meas tran pin_min min vin from=$&tstart to=$&tstop
 let input_mvpp = 1000*(pin_max - pin_min)
+meas tran od_max max od from=$&tstart to=$&tstop
+meas tran od_min min od from=$&tstart to=$&tstop
+let output_mvpp = 1000*(od_max - od_min)
 meas tran iavg avg i(vsup) from=$&tstart to=$&tstop
-let ivdd_ma = -1000*iavg
+let power_mw = -1000*iavg*vdd[0]
 meas tran vhi max v(outp) from=$&tstart to=$&tstop
-meas tran vsupply avg v(vdd) from=$&tstart to=$&tstop
-let headroom_mv = 1000*(vsupply - vhi)
+let headroom_mv = 1000*(vdd[0] - vhi)
 
-let nph = 20
-let best = -10
-let bestph = 0
-let bestpp = 0
-let ph = 0
-while ph < nph
-  let hi1 = 10
-  let lo0 = -10
-  let mx = -10
-  let mn = 10
-  let k = 8
-  while k < nbits
-    let ts = t0 + k*ui + ph*ui/nph
-    meas tran s find od at=$&ts
-    if s > 0
-      if s < hi1
-        let hi1 = s
-      end
-    else
-      if s > lo0
-        let lo0 = s
-      end
-    end
-    if s > mx
-      let mx = s
-    end
-    if s < mn
-      let mn = s
-    end
-    let k = k + 1
-  end
-  if hi1 - lo0 > best
-    let best = hi1 - lo0
-    let bestph = ph
-    let bestpp = mx - mn
-  end
-  let ph = ph + 1
-end
-let output_mvpp = 1000*bestpp
-let eye_mv = 1000*best
-let centre_ps = 1e12*bestph*ui/nph
+* tail margin, vds - vdsat over the run
+let vsat_rx = @n.xrx.xm3.nsg13_lv_nmos[vsat]
+meas tran m_rx min vsat_rx from=$&tstart to=$&tstop
+let tail_rx_mv = 1000*m_rx
 
-let lev = 0.3*bestpp
-let nlev = -lev
+* crossing spread
 let ncross = 30
 let tc = vector(ncross)
-let trise = vector(ncross)
-let j = 1
-let nr = 0
-let nf = 0
-let tr_max = 0
-let tr_min = 1
-let tf_max = 0
-let tf_min = 1
 meas tran c1 when od=0 cross=1 from=$&tstart
+let j = 1
 while j <= ncross
   meas tran c when od=0 cross=$&j from=$&tstart
   let tc[j-1] = c - c1 - floor((c - c1)/ui + 0.5)*ui
-  meas tran a when od=$&nlev cross=$&j from=$&tstart
-  meas tran b when od=$&lev cross=$&j from=$&tstart
-  let e = abs(b - a)
-  if b > a
-    if e > tr_max
-      let tr_max = e
-    end
-    if e < tr_min
-      let tr_min = e
-    end
-  else
-    if e > tf_max
-      let tf_max = e
-    end
-    if e < tf_min
-      let tf_min = e
-    end
-  end
   let j = j + 1
 end
 let ddj_ps = 1e12*(vecmax(tc) - vecmin(tc))
-let crossing_ps = 1e12*(c1 - t0 - floor((c1 - t0)/ui)*ui)
-
 
 print input_mvpp
 print output_mvpp
 print headroom_mv
-print ivdd_ma
+print power_mw
 print lv_stress_v
 print ddj_ps
+print tail_rx_mv
 
 * small-signal gain from pins to outputs
 ac dec 40 1e8 1e11
