@@ -1,3 +1,4 @@
+============
 Design notes
 ============
 
@@ -133,13 +134,16 @@ output mirrors are 4:32, so the LSB stays 100 uA with a quarter of the reference
 
 DAC step above nominal
 ----------------------
-At code 40 the mod DAC gives 4.55 mA at tt and 5.22 mA at ff (extracted, ``signoff/mod_dac.toml``), a step of 106 and
-120 uA a code. The units' drains sit at the cascode source, 0.45 V at tt and 0.55 V at ff, while the unit diode's drain
-sits at its gate, 0.33 V, and the nbias copy's drain sits 0.13 to 0.25 V above its diode's. Three changes were tried
-in the DAC's own bench (schematic, DC): units and diode at L = 1 um gave 106 and 121 uA a code (tt, ff); a copy mirror
-of 8u/1u on top of that gave 102 and 116 uA; a 60 um cascode that lowers the units' drains to the diode's level gave
-88 uA at tt but 69 uA at ss, a wider spread than before. None is carried; the trim takes up the process spread, and the
-DAC rows at ff stand on the pending list.
+With the units' cascode gate on vdd the mod DAC gave 4.55 mA at code 40 at tt and 5.22 mA at ff (extracted,
+``signoff/mod_dac.toml``), a step of 106 and 120 uA a code, and its step rose 7% from -20 to 85 C at tt. The units'
+drains sat at the cascode source, 0.45 V at tt and 0.55 V at ff, while the unit diode's drain sits at its gate, 0.33 V,
+and the nbias copy's drain sat 0.13 to 0.25 V above its diode's. Units and diode at L = 1 um gave 106 and 121 uA a
+code (tt, ff, schematic, DC), a smaller copy mirror on top of that 102 and 116 uA, and a 60 um cascode that lowers the
+units' drains 88 uA at tt but 69 uA at ss. The fix carried is a replica: an hv NMOS diode (M11, at the cascode's
+code-40 density) on top of the unit diode makes the cascode's gate ncas, one hv gate-source voltage above nunit, so the
+units' drains sit within about 30 mV of the diode's. The copy of nbias gets an hv cascode (M12) so that its drain sits
+near its diode's, and the copy mirror moves to hv PMOS on vddh to give ncas room. In the DAC's DC bench the step is
+then 97 uA at tt (96 to 99 uA from -20 to 85 C), 91 uA at ss and 104 uA at ff, against 109, 96 and 126 uA before.
 
 Keep-alive
 ----------
@@ -211,3 +215,340 @@ both ends. In the output driver, dummies with source and drain shorted but their
 LVS, so every dummy gate sits on its own diffusion net. The kit's ntap1 draws nBuLay, which needs 3.2 um to another
 net's nBuLay, so M18 stands 4 um from M12. Two ntap1 strips 1.3 um apart left an nBuLay notch (NBL.b) and are one
 strip. A wider switch array broke LU.a with taps only at its ends, so an itail tie strip runs under the switches.
+
+Front end against its real load
+-------------------------------
+The limiting amplifier's bench had loaded it with 170 fF a side. Loaded with the output driver's 240 um pre-driver
+pair instead (460 fF a side at 0.4 V, most of it at the top of the rising edge), the first cut steered only 72% (ff,
+85 C) to 90% (ss, -20 C) of the pre-driver's tail at the eye centre, its edges took 93 to 113 ps, and both amplifier
+tails were out of saturation at ss (-66 and -23 mV of Vds over Vdsat at -20 C, -85 and -44 mV at 85 C). The tails now
+run at 1.7 uA/um from a diode fed through a PMOS turnaround from nbias, so their Vdsat is 0.10 to 0.14 V at ss, and the
+common-mode drops are smaller: the tails keep 55 to 96 mV at ss and the front end takes 17.5 mW at tt against 20.2 mW.
+The receiver's common-mode divider sits at 0.91 vdd, and the stages are resized (receiver 115 um at 3.2 mA on 150 ohm,
+first stage 60 um at 2.5 mA on 145 ohm, second stage 85 um at 6.7 mA on 68 ohm).
+
+Full switching of the pre-driver pair is a low-level limit rather than a swing limit. A DC sweep of the driver cell
+with the high level 40 mV under vdd needs the low level under 0.40 V (ss, -20 C) to 0.69 V (ff, 85 C) for 99% of the
+tail, because at ff and 85 C the on device is in triode with its drain at 0.34 V. Three attempts at full switching
+were made: the resized chain at 18 mW steered 75.6% at ff and 85 C; a capacitively degenerated second stage gained
+nothing and cost its tail 40 mV; a search with no power bound reached 88% at 28 mW. A 150 ohm second stage reached 98
+to 99.9% at ss only by letting its high level fall 0.3 to 0.6 V, which collapsed the pre-driver's tail, so the bench
+now prints the high level and the pre-driver current. Edges under 50 ps at ss would take 14 to 20 mA in the last stage
+alone (three attempts: 112 to 125 ps plain, 71 to 94 ps degenerated at 26 mW, 97 to 131 ps at 30 to 40 mW). The front
+end's own jitter is 9.0 ps at tt at 18 mW, against 4 ps aimed at (3.4 to 4.1 ps at 26 to 28 mW). Raising the
+pre-driver cascode gate to lift the on drain to 0.5 V gave the pair's tail 20 mV more but put the off drain at 1.17 V
+at ss, too near the 1.26 V limit, and was not kept.
+
+Corner crossings
+================
+
+The mod_dac and bias_dac rows below were run before the DAC unit reference got its replica cascode (see DAC step
+above nominal), and the DACs' own configurations judge the present circuit at tt, ss and ff. The input_receiver and
+limiting_amp rows were rerun after the front end was redesigned, on the working tree after commit a0851e7 (at which every other row was run) with front-end schematics and benches identical to commit 78484ad, and these benches print their own tail margins and 10 to 90% edges.
+
+Each block's shortest bench (``benches/blocks/*.spice``) was run once by hand in ngspice 45, outside CI, on the schematic netlists from ``make netlists`` at commit a0851e7. Every run used one thread and no mismatch, with the corner set by the deck's ``.lib`` lines, its ``.param vdd vddh`` line and an added ``.temp``. The supply-order deck ``benches/supply_order.spice`` was run at ff through ``signoff sim ... --schematic`` and then by hand with vdd held at 0 V, each followed by its post script ``python3 -m matchtrim.bench supply_order``. All 42 block runs and the three supply-order runs converged and printed every figure. The only warnings were the resistor model's vmax notes during the operating-point search of limiting_amp and output_driver at A, ss and ff, and none during the transients.
+
+.. list-table:: Points run
+   :header-rows: 1
+
+   * - Point
+     - MOS
+     - Resistors and capacitors
+     - Temperature
+     - vdd
+     - vddh
+   * - A
+     - ss
+     - wcs
+     - -20 C
+     - 1.14 V
+     - 3.15 V
+   * - B
+     - ff
+     - bcs
+     - 85 C
+     - 1.14 V
+     - 3.15 V
+   * - C
+     - ff
+     - wcs
+     - 27 C
+     - 1.2 V
+     - 3.3 V
+   * - D
+     - ss
+     - bcs
+     - 27 C
+     - 1.2 V
+     - 3.3 V
+   * - tt
+     - tt
+     - typ
+     - 27 C
+     - 1.2 V
+     - 3.3 V
+   * - ss
+     - ss
+     - wcs
+     - 85 C
+     - 1.14 V
+     - 3.15 V
+   * - ff
+     - ff
+     - bcs
+     - -20 C
+     - 1.26 V
+     - 3.45 V
+
+The limits applied are the architecture's. The receiver and amplifier together have a 4 ps share of the jitter, and the amplifier must give 800 mVppd with edges under 50 ps at ss. The output driver's single bits must reach 90% of the gate swing, the off switch must carry under 0.5% of the tail and the step must lie between 3.8 and 4.1 mA. A DAC's LSB must lie between 90 and 110 uA with 4.0 mA at code 40. The reference has no stated tolerance, so its sinks are held here to 100 uA within 10%. The amplifier's rise and fall figures are the bench's 20 to 80% times, the worst of 30 edges, so a 10 to 90% time is longer. The bench prints no tail saturation, so a second run of the limiting_amp deck at each point recorded the smallest Vds minus Vdsat (PSP's ``vdss``) of the three tail devices after 1 ns. These margins are listed as tails, receiver then the amplifier's two stages.
+
+Several misses also occur at tt, so they are not effects of the crossings. The receiver's bandwidth is 6.0 to 7.6 GHz against its 15 GHz target at every point. Loaded with the output driver, the amplifier steers only 76.3 to 86.0% of the pre-driver's tail at the eye centre (83.2% at tt), its 10 to 90% edges take 111 to 126 ps (118 ps at tt), and the front end's jitter is 6.7 to 11.6 ps (9.0 ps at tt) against its 4 ps share. The front end's lv stress of 1.08 to 1.19 V, set by the receiver's input gates, passes the 1.26 V limit but exceeds the 1.1 V aim at tt, ff, C and D. With iref absent the front end's outputs rest 28.8 to 33.0 mV below vdd, which is under the 30 mV drop the architecture gives at A, B and ss. The output driver's single-one reach misses 90% at every point.
+
+.. list-table:: Block benches at the crossings
+   :header-rows: 1
+   :widths: 12 6 40 8 34
+
+   * - Block
+     - Point
+     - Key figures
+     - Verdict
+     - What fails and likely cause
+   * - input_receiver
+     - tt
+     - out 438 mVpp, headroom 201 mV, lv 1.137 V, ddj 1.06 ps, gain 2.27, 6.7 GHz, tail 296 mV, 4.32 mW
+     - pass
+     - lv stress 1.137 V, above the 1.1 V aim, from the input gates at 0.91 vdd
+   * - input_receiver
+     - ss
+     - out 450 mVpp, headroom 208 mV, lv 1.085 V, ddj 1.18 ps, gain 2.26, 6.5 GHz, tail 198 mV, 3.88 mW
+     - pass
+     -
+   * - input_receiver
+     - ff
+     - out 428 mVpp, headroom 194 mV, lv 1.188 V, ddj 1.01 ps, gain 2.28, 6.9 GHz, tail 391 mV, 4.83 mW
+     - pass
+     - lv stress 1.188 V, above the 1.1 V aim
+   * - input_receiver
+     - A
+     - out 512 mVpp, headroom 182 mV, lv 1.084 V, ddj 1.32 ps, gain 2.59, 6.0 GHz, tail 211 mV, 3.77 mW
+     - pass
+     -
+   * - input_receiver
+     - B
+     - out 366 mVpp, headroom 202 mV, lv 1.080 V, ddj 0.73 ps, gain 1.95, 7.6 GHz, tail 287 mV, 4.24 mW
+     - pass
+     - lowest gain and swing, from low load resistance at 85 C
+   * - input_receiver
+     - C
+     - out 482 mVpp, headroom 226 mV, lv 1.139 V, ddj 1.56 ps, gain 2.45, 6.1 GHz, tail 338 mV, 4.43 mW
+     - pass
+     - lv stress 1.139 V, above the 1.1 V aim
+   * - input_receiver
+     - D
+     - out 399 mVpp, headroom 177 mV, lv 1.134 V, ddj 0.67 ps, gain 2.14, 7.5 GHz, tail 256 mV, 4.23 mW
+     - pass
+     - lv stress 1.134 V, above the 1.1 V aim
+   * - limiting_amp
+     - tt
+     - out 869 mVppd, eye 458 mV, low level 0.661 V, headroom 102 mV, 10 to 90% rise 117.7 ps, fall 117.4 ps, ddj 9.05 ps, split 83.2%, pre-driver 21.2 mA, tails 292, 149, 137 mV, pre-driver tail 5.9 mV, 17.5 mW, lv 1.137 V
+     - fail
+     - Split 83.2% against 99%, and jitter 9.0 ps against the 4 ps share. The 0.661 V low level is too high for the pre-driver pair to steer its whole tail, and the 68 ohm second stage gives 118 ps edges into the pair's gates, so successive bits interfere. The lv stress of 1.137 V is above the 1.1 V aim.
+   * - limiting_amp
+     - ss
+     - out 797 mVppd, eye 383 mV, low level 0.636 V, headroom 102 mV, 10 to 90% rise 125.5 ps, fall 125.3 ps, ddj 11.06 ps, split 78.9%, pre-driver 19.0 mA, tails 192, 55, 60 mV, pre-driver tail -72 mV, 14.9 mW, lv 1.085 V
+     - fail
+     - Edges of 125.5 ps exceed 50 ps, the split is 78.9%, jitter 11.1 ps and the swing 797 mVppd, just under 800. The pre-driver's tail is 72 mV short of saturation, because the 1.04 V high level at 1.14 V leaves the pair's common source at 0.15 V. The first stage's tail keeps 55 mV, just over the 50 mV required.
+   * - limiting_amp
+     - ff
+     - out 939 mVppd, eye 539 mV, low level 0.683 V, headroom 105 mV, 10 to 90% rise 111.7 ps, fall 111.6 ps, ddj 7.77 ps, split 85.2%, pre-driver 21.8 mA, tails 391, 245, 210 mV, pre-driver tail 80 mV, 20.7 mW, lv 1.188 V
+     - fail
+     - Split 85.2% and jitter 7.8 ps. The lv stress of 1.188 V is above the 1.1 V aim.
+   * - limiting_amp
+     - A
+     - out 847 mVppd, eye 429 mV, low level 0.635 V, headroom 76 mV, 10 to 90% rise 118.5 ps, fall 118.5 ps, ddj 10.32 ps, split 85.5%, pre-driver 20.1 mA, tails 202, 71, 96 mV, pre-driver tail -42 mV, 14.1 mW, lv 1.085 V
+     - fail
+     - Edges of 118.5 ps exceed 50 ps, the split is 85.5% and jitter 10.3 ps. The pre-driver's tail is 42 mV short of saturation at 1.14 V, while the amplifier's own tails keep 71 and 96 mV.
+   * - limiting_amp
+     - B
+     - out 695 mVppd, eye 394 mV, low level 0.652 V, headroom 139 mV, 10 to 90% rise 114.4 ps, fall 114.2 ps, ddj 7.41 ps, split 76.3%, pre-driver 20.8 mA, tails 286, 151, 112 mV, pre-driver tail -11 mV, 17.8 mW, lv 1.080 V
+     - fail
+     - Split 76.3%, the lowest, because the on device of the pre-driver pair is in triode at ff and 85 C. The swing of 695 mVppd is under 800 because the bcs loads cut it. Jitter 7.4 ps, and the pre-driver's tail is 11 mV short of saturation at 1.14 V.
+   * - limiting_amp
+     - C
+     - out 1102 mVppd, eye 541 mV, low level 0.548 V, headroom 98 mV, 10 to 90% rise 120.4 ps, fall 120.1 ps, ddj 11.56 ps, split 86.0%, pre-driver 21.1 mA, tails 335, 155, 137 mV, pre-driver tail 7.2 mV, 18.6 mW, lv 1.139 V
+     - fail
+     - Split 86.0% and jitter 11.6 ps, the worst, because the wcs load RC slows the fast pairs' large swing. The lv stress of 1.139 V is above the 1.1 V aim.
+   * - limiting_amp
+     - D
+     - out 662 mVppd, eye 388 mV, low level 0.763 V, headroom 105 mV, 10 to 90% rise 111.1 ps, fall 110.8 ps, ddj 6.73 ps, split 80.1%, pre-driver 20.9 mA, tails 252, 147, 137 mV, pre-driver tail 3.1 mV, 16.5 mW, lv 1.134 V
+     - fail
+     - Swing 662 mVppd under 800 because the bcs loads meet the slow pairs' lower gain, and edges of 111.1 ps exceed 50 ps. The highest low level (0.763 V) gives a split of 80.1%. Jitter 6.7 ps, and lv stress 1.134 V is above the 1.1 V aim.
+   * - output_driver
+     - tt
+     - swing 0.681 V, fall 104 ps, rise 97 ps, reach 81.4 and 86.4%, delay 34.0 ps, off switch 0.029%, step 3.900 mA
+     - fail
+     - Single-one and single-zero reach under 90%, because gate edges of about 100 ps take a whole bit
+   * - output_driver
+     - ss
+     - swing 0.729 V, fall 116 ps, rise 107 ps, reach 77.4 and 84.7%, delay 40.3 ps, off switch 0.019%, step 3.883 mA
+     - fail
+     - Reach under 90%, with the gates 10% slower from the wcs load RC. The delay is back at the first cut's 40 ps.
+   * - output_driver
+     - ff
+     - swing 0.572 V, fall 99 ps, rise 88 ps, reach 85.5 and 86.3%, delay 32.4 ps, off switch 0.106%, step 3.894 mA
+     - fail
+     - reach under 90%
+   * - output_driver
+     - A
+     - swing 0.789 V, fall 111 ps, rise 102 ps, reach 78.6 and 88.9%, delay 38.4 ps, off switch 0.0001%, step 3.937 mA
+     - fail
+     - Reach under 90%. The swing is 11 mV under the 0.8 V ceiling and differs by 7.9% from ss at 85 C with the same process, passives and supplies, against the 3% swing_temperature limit.
+   * - output_driver
+     - B
+     - swing 0.537 V, fall 99 ps, rise 91 ps, reach 84.3 and 85.9%, delay 32.6 ps, off switch 1.251%, step 3.747 mA
+     - fail
+     - The off switch carries 1.25% of the tail (limit 0.5%) and the step is 3.747 mA (limit 3.8), besides the reach. The smallest pre-driver swing (bcs loads at 85 C) leaves the off gate too close to the tail node for the hot, low-threshold lv PMOS. The locked ff corner is at -20 C and gives 0.106%, so it never shows this.
+   * - output_driver
+     - C
+     - swing 0.680 V, fall 116 ps, rise 108 ps, reach 79.9 and 81.4%, delay 24.4 ps, off switch 0.378%, step 3.839 mA
+     - fail
+     - Reach under 90% (lowest single-zero reach), because the wcs load RC slows the gates. The off switch is within 0.12% of its limit.
+   * - output_driver
+     - D
+     - swing 0.639 V, fall 91 ps, rise 91 ps, reach 83.4 and 90.7%, delay 41.7 ps, off switch 0.004%, step 3.921 mA
+     - fail
+     - Single-one reach 83.4%. The single zero passes here alone. The main path is the slowest of all points.
+   * - mod_dac
+     - tt
+     - code 40 4.334 mA, LSB 105.5 uA, smallest step 98.4 uA, DNL 0.15 LSB, compliance 7.4%, lv 1.170 V
+     - pass
+     - code 40 8.4% high
+   * - mod_dac
+     - ss
+     - code 40 3.826 mA, LSB 92.7 uA, smallest step 85.3 uA, DNL 0.17 LSB, compliance 7.0%, lv 1.115 V
+     - marginal
+     - smallest step 85.3 uA under 90
+   * - mod_dac
+     - ff
+     - code 40 4.988 mA, LSB 121.9 uA, smallest step 114.7 uA, DNL 0.13 LSB, compliance 7.9%, lv 1.225 V
+     - fail
+     - LSB 121.9 uA and code 40 25% high. See the note on the DAC mirrors below.
+   * - mod_dac
+     - A
+     - code 40 3.446 mA, LSB 84.3 uA, smallest step 79.7 uA, DNL 0.16 LSB, compliance 8.0%, lv 1.114 V
+     - fail
+     - LSB 84.3 uA and code 40 14% low, with the unit drains at 0.34 V
+   * - mod_dac
+     - B
+     - code 40 4.783 mA, LSB 115.6 uA, smallest step 105.9 uA, DNL 0.15 LSB, compliance 7.1%, lv 1.109 V, 52 uA out with iref absent
+     - fail
+     - LSB 115.6 uA and code 40 20% high. With iref absent the output still carries 52 uA, from leakage at 85 C.
+   * - mod_dac
+     - C
+     - code 40 4.854 mA, LSB 118.1 uA, smallest step 109.8 uA, DNL 0.14 LSB, compliance 7.4%, lv 1.173 V
+     - fail
+     - LSB 118.1 uA and code 40 21% high
+   * - mod_dac
+     - D
+     - code 40 3.848 mA, LSB 93.8 uA, smallest step 87.7 uA, DNL 0.16 LSB, compliance 7.4%, lv 1.167 V
+     - marginal
+     - smallest step 87.7 uA under 90
+   * - bias_dac
+     - tt
+     - code 27 3.097 mA, LSB 110.6 uA, smallest step 105.2 uA, DNL 0.12 LSB, compliance 5.4%, lv 1.170 V
+     - marginal
+     - LSB 110.6 uA, just over 110
+   * - bias_dac
+     - ss
+     - code 27 2.736 mA, LSB 97.2 uA, smallest step 91.8 uA, DNL 0.14 LSB, compliance 4.9%, lv 1.115 V
+     - pass
+     -
+   * - bias_dac
+     - ff
+     - code 27 3.567 mA, LSB 127.9 uA, smallest step 122.3 uA, DNL 0.10 LSB, compliance 5.9%, lv 1.225 V
+     - fail
+     - LSB 127.9 uA, from the mirrors as in the mod DAC
+   * - bias_dac
+     - A
+     - code 27 2.467 mA, LSB 88.1 uA, smallest step 83.9 uA, DNL 0.13 LSB, compliance 6.1%, lv 1.114 V
+     - fail
+     - LSB 88.1 uA
+   * - bias_dac
+     - B
+     - code 27 3.423 mA, LSB 121.8 uA, smallest step 115.3 uA, DNL 0.11 LSB, compliance 4.9%, lv 1.109 V, 52 uA out with iref absent
+     - fail
+     - LSB 121.8 uA
+   * - bias_dac
+     - C
+     - code 27 3.470 mA, LSB 124.0 uA, smallest step 118.0 uA, DNL 0.11 LSB, compliance 5.4%, lv 1.173 V
+     - fail
+     - LSB 124.0 uA
+   * - bias_dac
+     - D
+     - code 27 2.749 mA, LSB 98.1 uA, smallest step 93.2 uA, DNL 0.13 LSB, compliance 5.4%, lv 1.167 V
+     - pass
+     -
+   * - reference
+     - tt
+     - sinks 96.4 uA at 0.7 V and 99.2 uA at vddh, mirror drain 0.373 V against nbias 0.440 V, lv 0.757 V
+     - pass
+     -
+   * - reference
+     - ss
+     - sinks 91.1 and 93.8 uA, drain 0.288 V against 0.474 V, lv 0.684 V
+     - pass
+     - 8.9% low
+   * - reference
+     - ff
+     - sinks 102.4 and 105.7 uA, drain 0.466 V against 0.406 V, lv 0.836 V
+     - pass
+     -
+   * - reference
+     - A
+     - sinks 87.4 and 90.4 uA, drain 0.257 V against 0.500 V, lv 0.701 V
+     - marginal
+     - 12.6% low, because the hv cascode's gate at vdd (1.14 V) leaves the lv mirror 0.26 V of drain against its diode's 0.50 V
+   * - reference
+     - B
+     - sinks 100.4 and 102.8 uA, drain 0.398 V against 0.378 V, lv 0.715 V, 0.40 uA with iref absent
+     - pass
+     -
+   * - reference
+     - C
+     - sinks 101.2 and 104.0 uA, drain 0.429 V against 0.393 V, lv 0.776 V
+     - pass
+     -
+   * - reference
+     - D
+     - sinks 91.6 and 94.6 uA, drain 0.317 V against 0.489 V, lv 0.745 V
+     - pass
+     - 8.4% low
+
+The DAC's LSB is set by three mirrors, and each copies its diode at a different drain voltage. A probe of the mod DAC at code 40 showed the copy of nbias with 0.47 to 0.67 V of drain against the diode's 0.41 to 0.50 V, and the units with 0.34 to 0.54 V (the sum node under the hv cascode, whose gate is vdd) against their diode's 0.27 to 0.41 V. The output mirror runs at 0.25 V against its diode's 0.48 to 0.58 V, with 7 to 8% of compliance. The L = 0.5 um devices therefore carry currents that follow vdd, threshold and temperature, from -14% at A to +25% at ff at code 40. The bias DAC is the same circuit with its output 0.4 V below vddh, which raises its LSB by about 5%. Note that the architecture gives the bias DAC a 150 uA LSB and 4.05 mA at code 27, which the schematic no longer aims at (3.10 mA at tt).
+
+.. list-table:: Supply order
+   :header-rows: 1
+   :widths: 30 14 36 20
+
+   * - Run
+     - lv_stress_v
+     - Device and terminal pair
+     - Verdict
+   * - ff through signoff, reference
+     - 1.2265 V
+     - xdut.xamplifier.xm4, bulk to drain (la_n), at 9.505 us as iref returns with data running
+     - pass, 34 mV of margin
+   * - ff by hand, same deck (check of the method)
+     - 1.2265 V
+     - xdut.xamplifier.xm4, bulk to drain
+     - identical
+   * - ff, vdd source at 0 V, vddh ramps to 3.45 V, iref sourced
+     - 1.1637 V
+     - xdut.xmod.xm33, bulk to gate (gate3), at 6.50 us
+     - pass
+   * - as above with the code-pin drives also at 0 V
+     - 0.406 V
+     - xdut.xreference.xm3, drain to gate, at 8.50 us
+     - pass
+
+In the vdd-at-0 run only vdd's source was changed, so the code-pin drives still ramp to 1.26 V as in the deck. The worst pair is then the bit 3 switch of the mod DAC, whose gate follows the mod3 pin while both supplies are down. With the pins held at 0 V as well, no lv device sees more than 0.41 V.

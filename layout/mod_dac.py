@@ -246,12 +246,16 @@ for k in range(6):
 resistor_right = RESISTOR_X0 + 5 * RESISTOR_PITCH + 0.5
 bottom_bar = (RESISTOR_Y0 - 0.9, RESISTOR_Y0 - 0.4)
 
-# unit reference above the array
+# unit reference above the array: XM6, XM12, the hv pmos pair and XM11 in one row,
+# XM11 under cascode fingers 52 to 57, so that its gates run straight into the cascode gate bar
 ref_y = array_top + 3.4
 ref_right = array_right - 3.0
-pair_x = ref_right - 11.34
-xm6_x = pair_x - 3.78
-cascode_y = ref_y + 8.2
+HV_WIDTH = 5.28
+xm11_x = ARRAY_X0 + 52 * 0.83
+pair_x = xm11_x - 13.0
+xm12_x = pair_x - 7.0
+xm6_x = xm12_x - 2.0
+cascode_y = ref_y + 11.6
 place('ptap1', {'w': '%gu' % (ref_right - vss_bar[0] - 0.3), 'l': '0.62u'}, vss_bar[0] + 0.3, array_top + 0.8)
 
 place('nmos', {'w': '5u', 'l': '0.5u', 'ng': '1'}, xm6_x, ref_y)
@@ -261,12 +265,32 @@ via(1, xm6_x + 0.59, ref_y - 0.47)
 box(METAL[2], xm6_x - 2.0, ref_y - 0.6, xm6_x + 0.59, ref_y - 0.34)
 label(2, 'nbias', xm6_x - 2.0, ref_y - 0.6, xm6_x - 1.0, ref_y - 0.34)
 box(METAL[1], xm6_x + 0.05, array_top + 1.0, xm6_x + 0.23, ref_y + 0.2)
-vias(1, xm6_x + 0.9, ref_y + 0.2, xm6_x + 1.16, ref_y + 1.8)
+vias(1, xm6_x + 0.9, ref_y + 1.2, xm6_x + 1.16, ref_y + 2.6)
 
-# pmos pair as one row of eight fingers, XM8 on the outer drains and XM9 on the inner two
-pair = place('pmos', {'w': '32u', 'l': '1u', 'ng': '8'}, pair_x, ref_y)
+
+def hv_nmos(x):
+    cell = place('nmosHV', {'w': '60u', 'l': '0.45u', 'ng': '6'}, x, ref_y)
+    return [x + c for c in columns(cell)], [(x + a, x + b) for a, b in gates(cell)]
+
+
+# XM12, pcopy_low on the sources and pcopy on the drains
+xm12_columns, xm12_gates = hv_nmos(xm12_x)
+for index, column in enumerate(xm12_columns):
+    low, high = (1.2, 2.6) if index % 2 == 0 else (0.2, 0.8)
+    vias(1, column - 0.13, ref_y + low, column + 0.13, ref_y + high)
+box(METAL[2], xm6_x + 0.9, ref_y + 1.2, xm12_columns[-1] + 0.13, ref_y + 2.6)
+box(POLY, xm12_gates[0][0], ref_y - 0.62, xm12_gates[-1][1], ref_y - 0.18)
+for a, b in xm12_gates:
+    box(CONT, (a + b) / 2 - 0.08, ref_y - 0.48, (a + b) / 2 + 0.08, ref_y - 0.32)
+box(METAL[1], xm12_gates[0][0], ref_y - 0.53, xm12_gates[-1][1], ref_y - 0.27)
+label(1, 'vdd', xm12_gates[0][0], ref_y - 0.53, xm12_gates[0][0] + 1.0, ref_y - 0.27)
+
+# hv pmos pair as one row of eight fingers, XM8 on the outer drains and XM9 on the inner two
+pair = place('pmosHV', {'w': '32u', 'l': '1u', 'ng': '8'}, pair_x, ref_y)
 pair_columns = [pair_x + c for c in columns(pair)]
 pair_gates = [(pair_x + a, pair_x + b) for a, b in gates(pair)]
+pair_well = pair.dbbox().moved(pya.DVector(pair_x, ref_y))
+pair_right = pair_well.right - 0.62
 box(POLY, pair_gates[0][0], ref_y - 0.62, pair_gates[-1][1], ref_y - 0.18)
 for a, b in pair_gates:
     box(CONT, (a + b) / 2 - 0.08, ref_y - 0.48, (a + b) / 2 + 0.08, ref_y - 0.32)
@@ -275,19 +299,30 @@ vias(1, pair_gates[0][0], ref_y - 0.6, pair_gates[-1][1], ref_y - 0.2)
 for index, column in enumerate(pair_columns):
     low, high = (2.2, 3.8) if index % 2 == 0 else (0.2, 0.8) if index in (1, 7) else (1.1, 1.8)
     vias(1, column - 0.13, ref_y + low, column + 0.13, ref_y + high)
-box(METAL[2], xm6_x + 0.9, ref_y + 0.2, pair_columns[7] + 0.13, ref_y + 0.8)
+box(METAL[2], xm12_columns[1] - 0.13, ref_y + 0.2, pair_columns[7] + 0.13, ref_y + 0.8)
 box(METAL[2], pair_gates[0][0], ref_y - 0.6, pair_gates[-1][1], ref_y + 0.8)
-box(METAL[2], pair_columns[3] - 0.13, ref_y + 1.1, nunit_spine + 0.15, ref_y + 1.8)
-vias(2, nunit_spine - 0.15, ref_y + 1.1, nunit_spine + 0.15, ref_y + 1.8)
-box(METAL[3], nunit_spine - 0.15, rows_y[1] - 0.62, nunit_spine + 0.15, ref_y + 1.8)
 
-# vdd from the cascode gate bar through the ntap
-place('ntap1', {'w': '%gu' % (ref_right - pair_x), 'l': '1u'}, pair_x, ref_y + 4.8)
-box(METAL[2], pair_x, ref_y + 2.2, ref_right, ref_y + 5.8)
-vias(1, pair_x + 0.2, ref_y + 4.9, ref_right - 0.2, ref_y + 5.7)
-box(NWELL, pair_x - 0.6, ref_y - 1.0, ref_right + 0.6, ref_y + 6.2)
-for x in (pair_x + 0.2, ref_right - 1.2):
-    box(METAL[1], x, ref_y + 5.5, x + 1.0, cascode_y - 0.27)
+# vddh on the sources and the ntap, its own n-well
+place('ntap1', {'w': '%gu' % (pair_right - pair_x), 'l': '1u'}, pair_x, ref_y + 4.8)
+box(METAL[2], pair_x, ref_y + 2.2, pair_right, ref_y + 5.8)
+vias(1, pair_x + 0.2, ref_y + 4.9, pair_right - 0.2, ref_y + 5.7)
+box(NWELL, pair_well.left, pair_well.bottom, pair_well.right, ref_y + 6.5)
+
+# XM11, ncas on the drains and gates, nunit on the sources
+xm11_columns, xm11_gates = hv_nmos(xm11_x)
+for index, column in enumerate(xm11_columns):
+    low, high = (2.4, 4.0) if index % 2 == 0 else (1.1, 1.8)
+    vias(1, column - 0.13, ref_y + low, column + 0.13, ref_y + high)
+    if index % 2:
+        box(METAL[1], column - 0.08, ref_y + 9.9, column + 0.08, cascode_y - 0.3)
+for a, b in xm11_gates:
+    box(POLY, a, ref_y + 10.0, b, cascode_y - 0.5)
+box(METAL[2], pair_columns[3] - 0.13, ref_y + 1.1, xm11_columns[-2] + 0.13, ref_y + 1.8)
+box(METAL[2], xm11_columns[0] - 0.13, ref_y + 2.4, nunit_spine + 0.15, ref_y + 4.0)
+vias(2, nunit_spine - 0.15, ref_y + 2.4, nunit_spine + 0.15, ref_y + 4.0)
+box(METAL[3], nunit_spine - 0.15, rows_y[1] - 0.62, nunit_spine + 0.15, ref_y + 4.0)
+# thick oxide from XM12 to XM11, joined to the cascode's
+box(TGO, xm12_x - 0.27, ref_y - 1.0, xm11_x + HV_WIDTH + 0.27, cascode_y - 0.9)
 
 # cascode, sum strap below and pgate strap above
 cascode = place('nmosHV', {'w': '600u', 'l': '0.45u', 'ng': '60'}, ARRAY_X0, cascode_y)
@@ -306,7 +341,6 @@ for a, b in cascode_gates:
 box(METAL[1], cascode_gates[0][0], cascode_y - 0.53, cascode_gates[-1][1], cascode_y - 0.27)
 # thick oxide over the gate bar too
 box(TGO, cascode_columns[0] - 0.35, cascode_y - 1.0, cascode_columns[-1] + 0.42, cascode_y + CASCODE_HEIGHT + 0.52)
-label(1, 'vdd', cascode_gates[0][0], cascode_y - 0.53, cascode_gates[0][0] + 1.0, cascode_y - 0.27)
 cascode_right = cascode_columns[-1] + 0.5
 box(METAL[2], cascode_columns[0] - 0.2, cascode_y + 0.6, sum_spine[1], cascode_y + 3.4)
 vias(2, sum_spine[0], cascode_y + 0.6, sum_spine[1], cascode_y + 3.4)
@@ -389,6 +423,12 @@ box(METAL[3], vddh_spine[0], OUTPUT_Y0 - 1.8, vddh_spine[1], output_top)
 box(METAL[3], iout_spine[0], OUTPUT_Y0 + band + 0.2, iout_spine[1], output_top)
 label(3, 'vddh', vddh_spine[0], output_top - 2.0, vddh_spine[1], output_top)
 label(3, 'iout', iout_spine[0], output_top - 2.0, iout_spine[1], output_top)
+
+# vddh riser from the first mirror row down to the reference pair
+riser = (pair_x + 4.0, pair_x + 5.2)
+vias(2, riser[0], ref_y + 2.4, riser[1], ref_y + 5.6)
+vias(2, riser[0], OUTPUT_Y0 - 1.7, riser[1], OUTPUT_Y0 + band - 0.3)
+box(METAL[3], riser[0], ref_y + 2.4, riser[1], OUTPUT_Y0 + band - 0.3)
 
 # pgate hold cap over the mirror, its Metal5 plate on the pgate spine and its top plate on vddh
 cap_x = pgate_spine[1] - 30.6

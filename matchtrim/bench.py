@@ -130,8 +130,16 @@ class Channel:
             raise SystemExit(f"trim at corner {os.environ.get('SIGNOFF_CORNER', '?')}: {error}")
         return mod, bias
 
+    def long_runs(self, mod, bias, temp, vdd, vddh):
+        """Settled amplitude of the PRBS7's runs of five and more."""
+        bits = CHANNEL_BITS[len(TRIM_BITS):]
+        stop = CHANNEL_START + len(bits) * PERIOD + LATEST + 50e-12
+        time, current = self.run(mod, bias, temp, vdd, vddh, stop=stop)
+        found = eye.eye_centre(time, current, bits, PERIOD, CHANNEL_START, SKIP, LATEST)
+        return settled.settled(time, current, bits, PERIOD, CHANNEL_START, found.delay, SKIP).amplitude
+
     def trim_settled(self, mod, bias, temp, vdd, vddh):
-        """Settled levels of the trim pattern's runs of five, and the pre-driver swing over it."""
+        """Settled levels of the trim pattern's runs of five, and the pre-driver swing over the pattern."""
         time, current = self.run(mod, bias, temp, vdd, vddh)
         found = eye.eye_centre(time, current, TRIM_BITS, PERIOD, START, SKIP, LATEST)
         levels = settled.settled(time, current, TRIM_BITS, PERIOD, START, found.delay, SKIP)
@@ -188,7 +196,7 @@ def channel(root, folder):
     bias_node = bench.session.vector(BIAS_NODE)[window]
 
     # settled step per code, and the pre-driver swing at both temperature ends
-    steps = {code: bench.trim_settled(code, bias, temp, vdd, vddh)[0].amplitude for code in STEP_CODES}
+    steps = {code: bench.long_runs(code, bias, temp, vdd, vddh) for code in STEP_CODES}
     swings = [bench.trim_settled(mod, bias, end, vdd, vddh)[1] for end in TEMPERATURE_ENDS]
 
     print(f"worst lv pair: {device} {pair}")

@@ -30,7 +30,7 @@ C {lab_pin.sym} 420 -560 0 1 {name=l19 sig_type=std_logic lab=vddh}
 T {cascode} 0 -420 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 -340 0 0 {name=M10 l=0.45u w=600u ng=60 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -370 0 1 {name=l20 sig_type=std_logic lab=pgate}
-C {lab_pin.sym} -20 -340 0 0 {name=l21 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -20 -340 0 0 {name=l21 sig_type=std_logic lab=ncas}
 C {lab_pin.sym} 20 -310 0 1 {name=l22 sig_type=std_logic lab=sum}
 C {lab_pin.sym} 20 -340 0 1 {name=l23 sig_type=std_logic lab=vss}
 T {5 uA/um at code 63} 90 -350 0 0 0.2 0.2 {}
@@ -137,22 +137,22 @@ C {lab_pin.sym} 1500 550 0 1 {name=ld5d sig_type=std_logic lab=vss}
 T {2k over 38k keeps a gate 60 mV under vdd, and a floating pin reads 0} 40 390 0 0 0.2 0.2 {}
 T {unit reference} 800 -700 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 -380 0 0 {name=M6 l=0.5u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 -410 0 1 {name=lu1 sig_type=std_logic lab=pcopy}
+C {lab_pin.sym} 820 -410 0 1 {name=lu1 sig_type=std_logic lab=pcopy_low}
 C {lab_pin.sym} 780 -380 0 0 {name=lu2 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 820 -350 0 1 {name=lu3 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 -380 0 1 {name=lu4 sig_type=std_logic lab=vss}
-T {50 uA, one nbias finger} 890 -390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -560 0 0 {name=M8 l=1u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 -590 0 1 {name=lu5 sig_type=std_logic lab=vdd}
+T {50 uA, one nbias finger, drain held near its diode's by M12} 890 -390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 -560 0 0 {name=M8 l=1u w=16u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 -590 0 1 {name=lu5 sig_type=std_logic lab=vddh}
 C {lab_pin.sym} 820 -530 0 1 {name=lu6 sig_type=std_logic lab=pcopy}
 C {lab_pin.sym} 780 -560 0 0 {name=lu7 sig_type=std_logic lab=pcopy}
-C {lab_pin.sym} 820 -560 0 1 {name=lu8 sig_type=std_logic lab=vdd}
-T {wide, so the copy stays saturated at ss} 890 -570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -560 0 0 {name=M9 l=1u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1120 -590 0 1 {name=lu9 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1120 -530 0 1 {name=lu10 sig_type=std_logic lab=nunit}
+C {lab_pin.sym} 820 -560 0 1 {name=lu8 sig_type=std_logic lab=vddh}
+T {hv on vddh, so ncas has room above nunit} 890 -570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1100 -560 0 0 {name=M9 l=1u w=16u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1120 -590 0 1 {name=lu9 sig_type=std_logic lab=vddh}
+C {lab_pin.sym} 1120 -530 0 1 {name=lu10 sig_type=std_logic lab=ncas}
 C {lab_pin.sym} 1080 -560 0 0 {name=lu11 sig_type=std_logic lab=pcopy}
-C {lab_pin.sym} 1120 -560 0 1 {name=lu12 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1120 -560 0 1 {name=lu12 sig_type=std_logic lab=vddh}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -380 0 0 {name=M7 l=0.5u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 -410 0 1 {name=lu13 sig_type=std_logic lab=nunit}
 C {lab_pin.sym} 1080 -380 0 0 {name=lu14 sig_type=std_logic lab=nunit}
@@ -164,3 +164,15 @@ C {sg13g2_pr/cap_cmim.sym} 400 -700 0 0 {name=C1 model=cap_cmim w=30e-6 l=30e-6 
 C {lab_pin.sym} 400 -730 0 1 {name=lu17 sig_type=std_logic lab=vddh}
 C {lab_pin.sym} 400 -670 0 1 {name=lu18 sig_type=std_logic lab=pgate}
 T {1.4 pF, holds pgate against the tail's Cgd} 460 -690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 -470 0 0 {name=M12 l=0.45u w=60u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 -500 0 1 {name=lu19 sig_type=std_logic lab=pcopy}
+C {lab_pin.sym} 780 -470 0 0 {name=lu20 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 820 -440 0 1 {name=lu21 sig_type=std_logic lab=pcopy_low}
+C {lab_pin.sym} 820 -470 0 1 {name=lu22 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 -470 0 0 {name=M11 l=0.45u w=60u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 -500 0 1 {name=lu23 sig_type=std_logic lab=ncas}
+C {lab_pin.sym} 1080 -470 0 0 {name=lu24 sig_type=std_logic lab=ncas}
+C {lab_pin.sym} 1120 -440 0 1 {name=lu25 sig_type=std_logic lab=nunit}
+C {lab_pin.sym} 1120 -470 0 1 {name=lu26 sig_type=std_logic lab=vss}
+T {replica of M10 at its code-40 density: ncas sits one hv gate-source
+above nunit, so the units' drains sit near the unit diode's} 1190 -480 0 0 0.2 0.2 {}

@@ -11,61 +11,77 @@ devices, rppd resistors and cap_cmim capacitors.
             vdd 1.2 V                                      vddh 3.3 V
  inp ──┬─[input_receiver]──[limiting_amp]──┬──[output_driver]──────────────── out ── bondwire ── VCSEL ── vss
  inn ──┘  100 ohm, 1 CML stage   2 stages  │  pre-driver on vddh, lv PMOS         ▲
-                                           │  switches, hv cascodes, cap_cmim     │ bias current
- iref ──[reference]── nbias, sinks ────────┤  feed-forward                        │ (into the out
- mod[5:0] ─────────────────[mod_dac]───────┘ tail current                         │  cascode's source)
+                                           │  switches, hv steering cascodes,     │ bias current through
+ iref ──[reference]── nbias, sinks ────────┤  keep-alives, cap_cmim feed-forward  │ its own hv cascode
+ mod[5:0] ─────────────────[mod_dac]───────┘ tail current                         │
  bias[5:0] ────────────────[bias_dac]─────────────────────────────────────────────┘
 ```
 
 The leaf cells are xschem schematics in `xschem/`. The top level, `spice/laser_driver.spice`, is hand-written SPICE
-that instantiates them and carries estimated wire loads between the blocks.
+that instantiates them and carries estimated wire loads between the blocks. The output driver and the modulation DAC
+are drawn by one KLayout script each in `layout/`, and every channel bench simulates them from their extracted
+layouts.
 
 ## Results
 
-All figures below come from the schematic netlists, from the whole sign-off run `signoff run
-signoff/laser_driver.toml` that CI makes on every landing (PRBS7 at 10 Gb/s, 200 mVppd at the pins, trim to 4 mA and
-6 mA at 27 C for each corner, then the run at the corner). The trim rows run both temperature ends and both vddh ends
-at each corner with three fixed-seed mismatch samples.
+RESULTS
 
-| Row | Limit | tt | ss | ff | Status |
-|---|---|---|---|---|---|
-| function_tt, bit errors | 0 | 0 | | | met |
-| function, bit errors | 0 | 0 | 0 | 0 | met |
-| eye_height, junction current | ≥ 2.8 mA | 3.10 | 1.76 | 2.02 | met at tt only |
-| ddj | ≤ 20 ps | 14.6 | 38.0 | 25.6 | met at tt only |
-| lv_stress, PRBS7 run | ≤ 1.26 V | 1.14 | 1.08 | 1.20 | met |
-| lv_stress_supply_order | ≤ 1.26 V | 1.17 | 1.11 | 1.23 | met |
-| power, vdd and vddh | ≤ 130 mW | 129.8 | | | met |
-| mod_trimmed | 3.8 to 4.2 mA | 3.23 to 4.41 | 3.19 to 3.94 | 2.79 to 4.47 | not met |
-| bias_trimmed | 5.7 to 6.3 mA | 5.84 to 6.11 | 5.77 to 6.09 | 6.06 to 6.21 | met |
-| mod_untrimmed (reported) | | 3.45 to 4.67 | 3.92 to 5.06 | 2.62 to 3.94 | |
-| bias_untrimmed (reported) | | 6.08 to 6.48 | 5.62 to 6.06 | 6.55 to 6.87 | |
-| flatness, 1.6 to 2.3 V, ss at -20, 27, 85 C | ≤ 5% | | 2.30, 2.05, 4.26 | | met |
-| flatness_2v5 (stretch) | ≤ 5% | | 4.95, 7.35, 12.5 | | not met |
-| model_agreement | ≤ 5% | | | | model not built |
+## Output stage
 
-The rows not met stand in `signoff/pending` with their reasons. The eye and jitter rows at ss and ff and the trimmed
-modulation come from one cause: the feed-forward charge that makes single bits fast follows the pre-driver swing, not
-the DAC current, and its best value at tt (1.0 pF) does not fit the other corners or both temperature ends.
+The modulation DAC's current is the tail of two lv PMOS switches (160 um) whose n-wells sit on the tail. Each switch
+drain feeds an hv PMOS steering cascode (250 um), one into out and one into a 40 ohm dummy load. Each cascode source
+also gets 1.7 mA from an lv PMOS keep-alive, so the cascode stays on through its off bits, and the out side's
+keep-alive is part of the bias. The bias DAC's current reaches out through its own 100 um hv PMOS cascode, so the bias
+mirror never sees the data. The cascode gate comes from an hv PMOS replica at the on cascode's density under 4.5 kohm,
+which sets the switch drains about 0.41 V under vddh.
+
+The pre-driver is an lv NMOS pair (240 um, 20 mA) under hv NMOS cascodes, with 34 ohm rppd loads that hang from vddh
+through a shared 22.5 ohm rppd. Its outputs sit 0.45 V under vddh when off and about 1.15 V under when on, so the
+switch gates cross near the half-current point. The pre-driver cascode gate is made from vddh and collapses when vdd
+or iref is absent.
 
 ## Feed-forward
 
-A cap_cmim runs from each switch gate of the steering pair to the opposite branch's cascode drain. When the out branch
-turns on, the dummy switch gate rises and its capacitor pushes a current edge straight into out, which charges the out
-node and the bondwire ahead of the cascode. The table comes from `make feedforward`, which resizes both capacitors in
-a copy of the netlists and runs the channel bench at tt on the schematic (trim, then PRBS7) for each value.
+A cap_cmim runs from each switch gate to the opposite branch's cascode drain. When the out branch turns on, the dummy
+switch gate rises and its capacitor pushes a current edge straight into out, which charges the out node and the
+bondwire ahead of the main path. The table comes from `make feedforward`, which resizes both capacitors alike in
+copies of the schematic and of the extracted output driver and runs the channel bench at tt on the extracted layouts,
+trimmed for each value and at the codes trimmed for the chosen value.
 
-| feed-forward (fF) | bit errors | eye height (mA) | DDJ (ps) | power (mW) |
-|---|---|---|---|---|
-| 0 | 0 | 2.44 | 18.4 | 133.6 |
-| 500 | 0 | 0.78 | 47.6 | 135.3 |
-| 750 | 0 | 2.08 | 25.5 | 134.9 |
-| 1000 | 0 | 3.10 | 14.6 | 129.8 |
-| 1250 | 0 | 1.76 | 35.1 | 125.4 |
+| feed-forward (fF) | bit errors | eye height (mA) | DDJ (ps) | power (mW) | mod code | edge share, trimmed (%) | step (uA a code) | edge share at codes 38, 19 (%) |
+|---|---|---|---|---|---|---|---|---|
+| 0 | 0 | 3.39 | 16.0 | 131.0 | 40 | -7.4 | 87 | -7.1 |
+| 400 | 0 | 2.47 | 14.6 | 132.3 | 46 | -14.1 | 79 | -10.4 |
+| 500 | 0 | 2.91 | 11.0 | 131.7 | 42 | -8.5 | 79 | -5.5 |
+| 600 | 0 | 3.40 | 9.1 | 130.7 | 38 | -1.4 | 75 | -1.4 |
+| 700 | 0 | 3.41 | 12.5 | 129.6 | 32 | 11.9 | 65 | 2.7 |
+| 800 | 0 | 3.23 | 14.8 | 128.8 | 28 | 22.2 | 75 | 7.8 |
 
-The response is not monotonic. A small capacitor leads the cascode current by a large phase and cancels part of it,
-and too large a capacitor over-emphasises the edges. The power changes because the trim lands on another modulation
-code for each value. 1.0 pF is used.
+The edge share is the eye-centre amplitude of the trim pattern against the settled amplitude of the PRBS7's runs of
+five and more, in percent. Without the capacitors the main path alone leaves the eye-centre amplitude 7% short of the
+settled one and the jitter at 16 ps. 400 fF leads the cascode current and cancels part of it, as in the first cut.
+0.6 pF brings the edge share to -1.4% and the jitter to 9.1 ps, and at the codes trimmed for it the capacitor moves
+the eye-centre amplitude by about 6% between 0 and 0.6 pF, the feed-forward's share of the eye at tt. Larger values
+over-emphasise the edges and push the trim down the code range. The capacitor's charge follows the rppd and MIM
+corners, so the share is about +12% at ss and -12% at ff (see Results). 0.6 pF is used. The figures are from the
+extracted output driver and modulation DAC, the other blocks schematic, at tt, 27 C.
+
+## Layout
+
+| Block | Size | Picture |
+|---|---|---|
+| output_driver | 182 x 193 um | `doc/output_driver_layout.png` |
+| mod_dac | 88 x 167 um | `doc/mod_dac_layout.png` |
+
+The DAC's 63 units are one device each, in a common-centroid array of three rows with a ring of dummies, every bit's
+centroid at the array centre and the unit diode's four fingers around bit 0. The output mirror's diode and mirror
+units are interleaved point-symmetrically with dummies. In the output driver the switch pair and the pre-driver pair
+are interdigitated (ABBA), the steering cascodes are a mirrored pair with dummy fingers, the pre-driver loads are split
+in halves, and the two feed-forward capacitors are mirrored with their top plates crossed. Both scripts place the
+kit's PCells and draw their own wires, and `make layouts` builds the GDS.
+
+![output driver](doc/output_driver_layout.png)
+![modulation DAC](doc/mod_dac_layout.png)
 
 ## Ports
 
@@ -75,29 +91,27 @@ code for each value. 1.0 pF is used.
 | out | output | vddh | VCSEL anode, the cathode is on the board's ground |
 | iref | input | vdd | 100 uA reference current, sourced into the pin by the host |
 | mod[5:0] | input | vdd | modulation code, static CMOS levels (nodes mod5 to mod0), 100 uA a step |
-| bias[5:0] | input | vdd | bias code, static CMOS levels (nodes bias5 to bias0), 150 uA a step |
+| bias[5:0] | input | vdd | bias code, static CMOS levels (nodes bias5 to bias0), 100 uA a step on top of 1.7 mA |
 | vdd | supply | | 1.2 V (1.14 to 1.26 V) |
 | vddh | supply | | 3.3 V (3.15 to 3.45 V) |
 | vss | ground | | |
 
-A floating code pin reads as 0. The nominal codes are 40 for modulation and 27 for bias.
+A floating code pin reads as 0. The nominal codes are 40 for modulation and 25 for bias.
 
 ## Blocks
 
 | Cell | Supply | Circuit | Current at tt |
 |---|---|---|---|
-| input_receiver | vdd | two 50 ohm rppd to a decoupled common-mode node, one lv NMOS CML stage | 4 mA |
-| limiting_amp | vdd | two lv NMOS CML stages with rppd loads | 4.6 mA and 7.6 mA |
-| output_driver | vddh | level-shifted pre-driver (lv NMOS pair under hv NMOS cascodes), lv PMOS switches with their wells on the tail, hv PMOS cascodes, 1.0 pF feed-forward, cascode bias, keep-alive | 20 mA pre-driver |
-| mod_dac | vdd, vddh | 6 bits of lv NMOS units (one m-instance a bit), hv NMOS cascode, lv PMOS mirror 8:17 | 4 mA out at code 40 |
-| bias_dac | vdd, vddh | as mod_dac, mirror 6:19 | 4.05 mA out at code 27 |
+| input_receiver | vdd | two 50 ohm rppd to a decoupled common-mode node, one lv NMOS CML stage | FE_RX |
+| limiting_amp | vdd | two lv NMOS CML stages with rppd loads | FE_LA |
+| output_driver | vddh | level-shifted pre-driver, lv PMOS switches, hv steering cascodes with lv PMOS keep-alives, bias cascode, 0.6 pF feed-forward, cascode bias | 20 mA pre-driver, 1.7 mA a keep-alive |
+| mod_dac | vdd, vddh | 63 lv NMOS units of 12.5 uA (one m-instance a bit) on a unit diode, hv NMOS cascode, lv PMOS mirror 4:32 | 4 mA out at code 40 |
+| bias_dac | vdd, vddh | as mod_dac | 2.5 mA out at code 25 |
 | reference | vdd | lv NMOS diode for iref, three 100 uA sinks under hv NMOS cascodes | 0.4 mA |
 
-Every CML load pair in the vdd domain hangs from vdd through a shared rppd that drops about 40 mV, and every CML
-output has a bleeder, so no output rests at vdd even with iref absent. The pre-driver's loads hang from vddh through a
-shared rppd, so its outputs sit 0.45 V below vddh when off and 1.25 V below when on. The pre-driver cascode gate is
-made from vddh and collapses when vdd or iref is absent. The bias current enters at the out cascode's source, so that
-cascode always carries 4 to 8 mA.
+Every CML load pair in the vdd domain hangs from vdd through a shared rppd, and every CML output has a bleeder, so no
+output rests at vdd even with iref absent. The cascode sources, the tail and the bias node have 50 kohm rppd pull-ups
+to vddh, so no lv device sees vddh with every bias absent.
 
 ## VCSEL bench model
 
@@ -118,28 +132,31 @@ in the diode alone.
 
 The trim is a Python procedure (`matchtrim/trim.py`) run in one ngspice session, so that it sees one mismatch draw.
 It measures the modulation amplitude at the eye centre of a 32-bit pattern with runs of one to five bits at codes 32
-and 48, interpolates the code for 4 mA, and keeps the nearer of that code and its neighbour. The bias code follows the
-same way for a 6 mA mean, at codes 20 and 34. A trim costs six to eight runs of the whole channel. The eye centre of
-a bit is the sampling phase, common to all bits, at which the vertical eye is largest.
+and 48, and refines by secant steps until two measured neighbouring codes bracket 4 mA, then keeps the nearer. A
+target beyond the code range is an error that names the corner and the values at codes 0 and 63. The bias code
+follows the same way for a 6 mA mean, from codes 18 and 32. A trim costs six to eight runs of the whole channel. The
+eye centre of a bit is the sampling phase, common to all bits, at which the vertical eye is largest.
 
 ## Use
 
-The project needs ngspice 45, xschem, Python 3 with numpy and pytest, the IHP SG13G2 kit under `PDK_ROOT`, and
-`signoff`, the project's sign-off command. Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. Until
-then the open items stand in `signoff/pending`, and a run ends in SIGNOFF OPEN.
+The project needs ngspice 45, xschem, KLayout with the kit's PCells, Magic and Netgen (for signoff's extraction and
+LVS), Python 3 with numpy and pytest, the IHP SG13G2 kit under `PDK_ROOT`, and `signoff`, the project's sign-off
+command. Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. Until then the open items stand in
+`signoff/pending`, and a run ends in SIGNOFF OPEN.
 
-Run the channel at tt and print its figures:
+Run the channel at tt on the extracted layouts and print its figures:
 
     make channel
 
-Run the tests, as CI does (netlists from the schematics, unit tests of `matchtrim`, then `signoff run` whole on each
-configuration in `signoff/`):
+Run the tests, as CI does (netlists from the schematics, the layouts and their merged extraction, unit tests of
+`matchtrim`, then `signoff run` whole on each configuration in `signoff/`):
 
     make test
 
-`make feedforward` makes the table above, and `make blocks` runs each block's own bench in `benches/blocks/` at tt.
+`make feedforward` makes the table above, `make pictures` redraws the layout pictures, and `make blocks` runs each
+block's own bench in `benches/blocks/` at tt.
 
-A whole CI run (`.ci/run` in a fresh clone, empty HOME) took 509 s of wall time on eight cores, against an aim of 30 minutes.
+CI_TIME
 
 ## Repository
 
@@ -147,8 +164,9 @@ A whole CI run (`.ci/run` in a fresh clone, empty HOME) took 509 s of wall time 
 |---|---|
 | xschem/ | leaf schematics and symbols, xschemrc |
 | spice/ | laser_driver.spice, the top level with wire-load estimates |
-| benches/ | the VCSEL model, the supply-order deck, block benches, the feed-forward sweep |
-| matchtrim/ | PRBS source, eye measurement, trim search, raw-file reader, ngspice session, command benches |
-| signoff/ | configuration, the copy of the locked limits, pending |
-| tests/ | unit tests |
-| doc/ | design review and design notes |
+| layout/ | one KLayout script for each drawn block, and the picture script |
+| benches/ | the VCSEL model, the supply-order deck, the drawn blocks' and the bias DAC's benches, block benches, the feed-forward sweep |
+| matchtrim/ | PRBS source, eye and settled measurements, trim search, finger merging of extracted netlists, raw-file reader, ngspice session, command benches |
+| signoff/ | configurations, the copy of the locked limits, pending |
+| tests/ | unit tests, and the planted faults in faults/ |
+| doc/ | design review, design notes, layout pictures |
