@@ -31,11 +31,9 @@ build/gds/%.gds: layout/%.py
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r $<
 
 # capacitance extraction, then one device for each group of parallel fingers
-build/extracted/%.spice: build/gds/%.gds build/xschem/%.spice signoff/%.toml
+build/merged/%.spice: build/gds/%.gds build/xschem/%.spice signoff/%.toml matchtrim/extraction.py
 	signoff extract signoff/$*.toml $*
-
-build/merged/%.spice: build/extracted/%.spice matchtrim/extraction.py
-	$(PYTHON) -m matchtrim.extraction $< $@
+	$(PYTHON) -m matchtrim.extraction build/extracted/$*.spice $@
 
 # layout pictures in doc/
 pictures: $(LAYOUTS)

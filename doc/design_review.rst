@@ -158,8 +158,9 @@ stage and the DACs. The fixes below are the ones the revised output stage carrie
      - high
      - Every corner. The switch gates took 130 to 200 ps from 10 to 90% and a single bit reached 59 to 74% of the
        swing, with 1 pF of feed-forward on a 40 ohm load.
-     - 34 ohm loads at 20 mA and 0.8 pF of feed-forward. The block bench prints the gate edges, the single-bit reach
-       and the main path's delay.
+     - 34 ohm loads at 20 mA and 0.6 pF of feed-forward. A single bit still reaches only 74 to 85% of the swing,
+       because the capacitors carry half the gate's charge; the block bench prints the gate edges, the single-bit
+       reach and the main path's delay.
      - ``benches/blocks/output_driver.spice`` at ss, by hand (design notes, output stage).
    * - FC3
      - high
@@ -170,14 +171,15 @@ stage and the DACs. The fixes below are the ones the revised output stage carrie
      - high
      - tt and ff over -20 to 85 C. The eye-centre amplitude at a fixed code moved -14 to +13% while the static DAC
        current moved 1%, because the pre-driver swing fell 14 to 22% with temperature.
-     - The pre-driver pair is widened and driven with a larger swing so that it steers its whole tail at both ends.
-       The channel bench prints the pre-driver swing at -20 and 85 C.
-     - ``channel`` row ``swing_temperature``; ``mod_trimmed``.
+     - The pre-driver pair is 240 um and the limiting amplifier drives it loaded as it is, but it still steers only
+       76 to 86% of the tail at the eye centre, so the swing moves 11 to 22% with temperature; fully steered it would
+       move under 4%. Not fixed; the cause is analysed in the design notes.
+     - ``channel`` row ``swing_temperature`` (pending); ``mod_trimmed`` (pending).
    * - FC5
      - medium
      - ff, 85 C. 0.42 mA of the tail leaked through the off switch, so the modulation was 8% low.
-     - The off level sits at most 0.15 V in source-gate below the tail, from the level-shift resistor and the switch
-       width. The block bench prints the off-switch current.
+     - The level shift holds the off level near the tail. The off switch carries 0.1% at ff, -20 C, but still 1.25%
+       at ff, 85 C with the low supplies; wider switches that cut it to 0.31% slowed the main path (design notes).
      - ``benches/blocks/output_driver.spice`` at ff and 85 C, by hand.
    * - FC6
      - medium
@@ -191,21 +193,23 @@ stage and the DACs. The fixes below are the ones the revised output stage carrie
      - ff, code 63: the mod DAC mirror kept 0.19 V against 0.25 V of saturation voltage. ss, 3.15 V, Vf 2.3 V: the
        out cascode kept 16 mV.
      - The output mirror is twice as wide (32 units of 50 um against 4 in the diode), the switches are wider, and the
-       cascode gate is set so that the switch drains sit about 0.45 V under vddh.
+       cascode gate is set so that the switch drains sit about 0.41 V under vddh. The DAC mirror keeps 0.30 V; the
+       250 um steering cascode nears triode at ss, 85 C and Vf = 2.3 V, and flatness is lost (pending).
      - ``channel`` prints ``dac_mirror_vsd_min_v``; row ``flatness`` at ss; row ``mod_code_range``.
    * - FC8
      - medium
      - ss at 85 and -20 C. The pre-driver tail was 86 mV short of saturation and the limiting amplifier's tails were
        in triode.
-     - The pre-driver pair is 240 um, so its source sits higher, and the limiting amplifier is resized for tail room
-       at ss and both temperature ends.
-     - Each block's bench at the corner crossings (design notes).
+     - The limiting amplifier's tails run at 1.7 uA/um from a diode of their own and keep 55 to 96 mV over their
+       saturation voltage at ss at both temperature ends. The pre-driver's tail is still 72 mV short at ss, 85 C; it
+       stands on the pending list (front_end_drive).
+     - ``benches/blocks/limiting_amp.spice`` prints the tail margins; the corner crossings (design notes).
    * - FC9
      - medium
      - tt. 129.8 mW against the 130 mW limit.
-     - The DACs' reference sides run at a quarter of the first cut's current (12.5 uA units, mirrors of 8), and the
-       bias DAC supplies the bias less the out side's keep-alive.
-     - ``channel`` row ``power`` at tt.
+     - The DACs' reference sides run at a quarter of the first cut's current (12.5 uA units, mirrors of 8), the bias
+       DAC supplies the bias less the out side's keep-alive, and the front end takes 17.5 mW.
+     - ``channel`` row ``power`` at tt (126.9 mW).
    * - FC10
      - medium
      - The trim search extrapolated one line from codes 32 and 48 and could end on a code whose neighbour across the

@@ -24,7 +24,50 @@ layouts.
 
 ## Results
 
-RESULTS
+The figures below come from `signoff run signoff/laser_driver.toml` on the working tree of this revision, with the
+output driver and the modulation DAC taken from their extracted layouts (capacitance only, parallel fingers merged)
+and the other blocks from their schematics: PRBS7 at 10 Gb/s, 200 mVppd at the pins, trim to 4 mA and 6 mA at 27 C
+for each corner, then the run at the corner. The trim rows run both temperature ends and both vddh ends at each corner
+with three fixed-seed mismatch samples. signoff labels these figures "schematic"; the cell netlist of every run says
+that output_driver and mod_dac are "extracted by the project". The first cut's figures were schematic throughout.
+
+| Row | Limit | tt | ss | ff | Status | First cut (tt, ss, ff) |
+|---|---|---|---|---|---|---|
+| function, bit errors | 0 | 0 | 0 | 0 | met | 0, 0, 0 |
+| eye_height, junction current | ≥ 2.8 mA | 3.13 | 2.17 | 3.27 | met at tt and ff | 3.10, 1.76, 2.02 |
+| ddj | ≤ 20 ps | 13.8 | 29.9 | 8.2 | met at tt and ff | 14.6, 38.0, 25.6 |
+| lv_stress, PRBS7 run | ≤ 1.26 V | 1.14 | 1.08 | 1.19 | met | 1.14, 1.08, 1.20 |
+| lv_stress_supply_order | ≤ 1.26 V | 1.18 | 1.13 | 1.23 | met | 1.17, 1.11, 1.23 |
+| power, vdd and vddh | ≤ 130 mW | 126.9 | | | met | 129.8 |
+| mod_trimmed | 3.8 to 4.2 mA | 3.03 to 4.34 | 2.99 to 4.14 | 2.88 to 4.47 | not met | 3.23 to 4.41, 3.19 to 3.94, 2.79 to 4.47 |
+| bias_trimmed | 5.7 to 6.3 mA | 5.79 to 6.23 | 5.57 to 6.08 | 6.09 to 6.32 | not met (met in the first cut) | 5.84 to 6.11, 5.77 to 6.09, 6.06 to 6.21 |
+| mod_untrimmed (reported) | | 3.43 to 4.34 | 3.66 to 4.50 | 3.12 to 4.22 | | |
+| bias_untrimmed (reported) | | 6.08 to 6.61 | 5.54 to 6.14 | 6.65 to 7.08 | | |
+| flatness, 1.6 to 2.3 V, ss at -20, 27, 85 C | ≤ 5% | | 7.04, 9.36, 13.7 | | not met (met in the first cut) | 2.30, 2.05, 4.26 |
+| flatness_2v5 (stretch) | ≤ 5% | | 15.8 to 25.5 | | not met | 4.95 to 12.5 |
+| model_agreement | ≤ 5% | | | | model not built | |
+
+The project's own rows on the channel bench show whether the DAC sets the modulation:
+
+| Row | Limit | tt | ss | ff | Status |
+|---|---|---|---|---|---|
+| mod_code_range, trimmed mod code | 28 to 52 | 42 | 30 | 48 | met |
+| edge_share, eye centre against settled, -20 and 85 C | ±5% | -10.3 to 4.7 | 8.5 to 34.1 | -20.2 to -6.2 | not met |
+| step_per_code, settled, codes 38 to 42 | 90 to 110 uA | 70.1 | 53.6 | 71.9 | not met |
+| swing_temperature, pre-driver, -20 against 85 C | ≤ 3% | 14.6 | 11.0 | 21.5 | not met |
+| bias_movement, bias DAC output with the data | ≤ 2% | 1.27 | 1.61 | 1.30 | met |
+
+The drawn blocks' own configurations judge them alone, extracted: `signoff/output_driver.toml` (steered step into the
+VCSEL load with a 4.0 mA tail, 3.8 to 4.1 mA) and `signoff/mod_dac.toml` (output at code 40, step per code, DNL at
+code 32). The bias DAC, which stays a schematic, has `signoff/bias_dac.toml` of kind models. Each drawn block's
+configuration carries a planted layout fault and the DAC's carries a circuit fault, all caught by LVS; the bias DAC's
+planted circuit fault is caught by its output row.
+
+The revised output stage closes the eye and the jitter at ff and keeps them at tt, and it lowers the power. It does not
+close ss, where the gates and the front end are too slow for single bits. The modulation after trim still moves with
+temperature, and the compliance at Vf = 2.3 V, which the first cut's wide cascode carrying the bias held, is lost. The
+rows not met stand in `signoff/pending` with their reasons, and `doc/design_notes.rst` records the causes and the
+attempts made.
 
 ## Output stage
 
@@ -102,8 +145,8 @@ A floating code pin reads as 0. The nominal codes are 40 for modulation and 25 f
 
 | Cell | Supply | Circuit | Current at tt |
 |---|---|---|---|
-| input_receiver | vdd | two 50 ohm rppd to a decoupled common-mode node, one lv NMOS CML stage | FE_RX |
-| limiting_amp | vdd | two lv NMOS CML stages with rppd loads | FE_LA |
+| input_receiver | vdd | two 50 ohm rppd to a decoupled common-mode node, one lv NMOS CML stage | 3.2 mA |
+| limiting_amp | vdd | two lv NMOS CML stages with rppd loads, driving the pre-driver pair | 2.5 mA and 6.7 mA, tails biased at 1.7 uA/um from nbias |
 | output_driver | vddh | level-shifted pre-driver, lv PMOS switches, hv steering cascodes with lv PMOS keep-alives, bias cascode, 0.6 pF feed-forward, cascode bias | 20 mA pre-driver, 1.7 mA a keep-alive |
 | mod_dac | vdd, vddh | 63 lv NMOS units of 12.5 uA (one m-instance a bit) on a unit diode, hv NMOS cascode, lv PMOS mirror 4:32 | 4 mA out at code 40 |
 | bias_dac | vdd, vddh | as mod_dac | 2.5 mA out at code 25 |
