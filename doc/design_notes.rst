@@ -144,6 +144,8 @@ code-40 density) on top of the unit diode makes the cascode's gate ncas, one hv 
 units' drains sit within about 30 mV of the diode's. The copy of nbias gets an hv cascode (M12) so that its drain sits
 near its diode's, and the copy mirror moves to hv PMOS on vddh to give ncas room. In the DAC's DC bench the step is
 then 97 uA at tt (96 to 99 uA from -20 to 85 C), 91 uA at ss and 104 uA at ff, against 109, 96 and 126 uA before.
+The extracted DAC in its own configuration gives 94.9, 89.7 and 101.1 uA a code between codes 39 and 41 (tt, ss,
+ff), so the ss figure misses the 90 uA bound by 0.3 uA and stands on the pending list.
 
 Keep-alive
 ----------

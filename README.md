@@ -114,7 +114,7 @@ extracted output driver and modulation DAC, the other blocks schematic, at tt, 2
 | Block | Size | Picture |
 |---|---|---|
 | output_driver | 182 x 193 um | `doc/output_driver_layout.png` |
-| mod_dac | 88 x 167 um | `doc/mod_dac_layout.png` |
+| mod_dac | 88 x 171 um | `doc/mod_dac_layout.png` |
 
 The DAC's 63 units are one device each, in a common-centroid array of three rows with a ring of dummies, every bit's
 centroid at the array centre and the unit diode's four fingers around bit 0. The output mirror's diode and mirror
