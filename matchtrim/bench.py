@@ -138,14 +138,11 @@ class Channel:
         found = eye.eye_centre(time, current, bits, PERIOD, CHANNEL_START, SKIP, LATEST)
         return settled.settled(time, current, bits, PERIOD, CHANNEL_START, found.delay, SKIP).amplitude
 
-    def trim_settled(self, mod, bias, temp, vdd, vddh):
-        """Settled levels of the trim pattern's runs of five, and the pre-driver swing over the pattern."""
-        time, current = self.run(mod, bias, temp, vdd, vddh)
-        found = eye.eye_centre(time, current, TRIM_BITS, PERIOD, START, SKIP, LATEST)
-        levels = settled.settled(time, current, TRIM_BITS, PERIOD, START, found.delay, SKIP)
-        window = time >= START + SKIP * PERIOD
-        gate = self.session.vector(GATE)[window]
-        return levels, float(gate.max() - gate.min())
+    def gate_swing(self, mod, bias, temp, vdd, vddh):
+        """The pre-driver swing at the out switch's gate over the trim pattern."""
+        time, _ = self.run(mod, bias, temp, vdd, vddh)
+        gate = self.session.vector(GATE)[time >= START + SKIP * PERIOD]
+        return float(gate.max() - gate.min())
 
 
 def fixed_codes():
@@ -189,7 +186,7 @@ def channel(root, folder):
     worst, device, pair = netlist.stress(bench.devices, bench.session.vector)
 
     # what sets the modulation: the settled long runs against the eye centre of the trim pattern
-    long_runs = settled.settled(time, current, bits, PERIOD, CHANNEL_START, found.delay, SKIP)
+    runs = settled.settled(time, current, bits, PERIOD, CHANNEL_START, found.delay, SKIP)
     pattern = eye.eye_centre(time, current, TRIM_BITS, PERIOD, START, SKIP, LATEST)
     mirror = bench.session.vector(BIAS_MIRROR)[window]
     tail = bench.session.vector(TAIL)[window]
@@ -197,7 +194,7 @@ def channel(root, folder):
 
     # settled step per code, and the pre-driver swing at both temperature ends
     steps = {code: bench.long_runs(code, bias, temp, vdd, vddh) for code in STEP_CODES}
-    swings = [bench.trim_settled(mod, bias, end, vdd, vddh)[1] for end in TEMPERATURE_ENDS]
+    swings = [bench.gate_swing(mod, bias, end, vdd, vddh) for end in TEMPERATURE_ENDS]
 
     print(f"worst lv pair: {device} {pair}")
     _print("errors", found.errors)
@@ -209,9 +206,9 @@ def channel(root, folder):
     _print("dac_mirror_vsd_min_v", vddh - tail.max())
     _print("amplitude_ma", found.amplitude * 1e3)
     _print("mean_ma", found.mean * 1e3)
-    _print("settled_ma", long_runs.amplitude * 1e3)
+    _print("settled_ma", runs.amplitude * 1e3)
     _print("pattern_amplitude_ma", pattern.amplitude * 1e3)
-    _print("edge_share_pct", settled.share_pct(pattern.amplitude, long_runs.amplitude))
+    _print("edge_share_pct", settled.share_pct(pattern.amplitude, runs.amplitude))
     _print("step_ua", settled.step_per_code(steps) * 1e6)
     _print("swing_cold_v", swings[0])
     _print("swing_hot_v", swings[1])
