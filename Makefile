@@ -51,7 +51,7 @@ test: netlists unit signoff
 channel: netlists layouts
 	signoff sim signoff/laser_driver.toml channel --corner tt
 
-# data-dependent jitter at tt against the feed-forward capacitance
+# channel figures at tt against the feed-forward capacitance, extracted
 feedforward: netlists layouts
 	$(PYTHON) benches/feedforward_sweep.py
 

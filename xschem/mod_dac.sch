@@ -21,7 +21,7 @@ C {lab_pin.sym} 20 -590 0 1 {name=l12 sig_type=std_logic lab=vddh}
 C {lab_pin.sym} -20 -560 0 0 {name=l13 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 20 -530 0 1 {name=l14 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 20 -560 0 1 {name=l15 sig_type=std_logic lab=vddh}
-T {5.2 mA at 0.25 V, short L keeps the tail node light} 90 -570 0 0 0.2 0.2 {}
+T {5.2 mA (code 52) at 0.25 V, short L keeps the tail node light} 90 -570 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -560 0 0 {name=M21 l=0.5u w=50u ng=10 m=32 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -590 0 1 {name=l16 sig_type=std_logic lab=vddh}
 C {lab_pin.sym} 380 -560 0 0 {name=l17 sig_type=std_logic lab=pgate}
@@ -33,7 +33,7 @@ C {lab_pin.sym} 20 -370 0 1 {name=l20 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} -20 -340 0 0 {name=l21 sig_type=std_logic lab=ncas}
 C {lab_pin.sym} 20 -310 0 1 {name=l22 sig_type=std_logic lab=sum}
 C {lab_pin.sym} 20 -340 0 1 {name=l23 sig_type=std_logic lab=vss}
-T {5 uA/um at code 63} 90 -350 0 0 0.2 0.2 {}
+T {1.3 uA/um at code 63} 90 -350 0 0 0.2 0.2 {}
 T {bit sources and switches} 0 -220 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -100 0 0 {name=M30 l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -130 0 1 {name=l24 sig_type=std_logic lab=sum}
