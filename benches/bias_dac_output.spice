@@ -9,6 +9,11 @@ vvddh vddh 0 {vddh}
 iref 0 nbias 100u
 xmref nbias nbias 0 0 sg13_lv_nmos w=10u l=0.5u ng=2 m=1
 
+* the reference's cascode gate: one lv and one hv gate-source voltage above ground
+icasn vddh vcasn 50u
+xmcasn vcasn vcasn stack 0 sg13_hv_nmos w=20u l=0.45u ng=2 m=1
+xmstack stack stack 0 0 sg13_lv_nmos w=5u l=0.5u ng=1 m=1
+
 * code pins through 1 kohm
 vb0 b0 0 0
 vb1 b1 0 0
@@ -26,7 +31,7 @@ rb5 b5 bias5 1k
 * bias cascode source
 vcascode iout 0 {vddh-0.45}
 
-xdut bias0 bias1 bias2 bias3 bias4 bias5 nbias iout vdd vddh 0 bias_dac
+xdut bias0 bias1 bias2 bias3 bias4 bias5 nbias iout vcasn vddh 0 bias_dac
 
 .control
 set num_threads=1

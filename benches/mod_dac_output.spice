@@ -9,6 +9,11 @@ vvddh vddh 0 {vddh}
 iref 0 nbias 100u
 xmref nbias nbias 0 0 sg13_lv_nmos w=10u l=0.5u ng=2 m=1
 
+* the reference's cascode gate: one lv and one hv gate-source voltage above ground
+icasn vddh vcasn 50u
+xmcasn vcasn vcasn stack 0 sg13_hv_nmos w=20u l=0.45u ng=2 m=1
+xmstack stack stack 0 0 sg13_lv_nmos w=5u l=0.5u ng=1 m=1
+
 * code pins through 1 kohm
 vm0 m0 0 0
 vm1 m1 0 0
@@ -27,7 +32,7 @@ rm5 m5 mod5 1k
 vtail tail 0 {vddh-0.6}
 rtail iout tail 40
 
-xdut mod0 mod1 mod2 mod3 mod4 mod5 nbias iout vdd vddh 0 mod_dac
+xdut mod0 mod1 mod2 mod3 mod4 mod5 nbias iout vcasn vddh 0 mod_dac
 
 .control
 set num_threads=1

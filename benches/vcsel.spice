@@ -17,6 +17,7 @@ djunction junction diode vcsel_junction
 vjunction diode gnd dc 0
 
 * 1.45 V at 8 mA and 27 C, so Vf = 1.85 V with the series drop
-.model vcsel_junction d is=5.3e-15 n=2
+* GaAs gap: with silicon's default the forward voltage rose 0.9 mV/K, here it falls 0.16 mV/K
+.model vcsel_junction d is=5.3e-15 n=2 eg=1.42
 
 .ends vcsel

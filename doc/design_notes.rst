@@ -145,7 +145,8 @@ units' drains sit within about 30 mV of the diode's. The copy of nbias gets an h
 near its diode's, and the copy mirror moves to hv PMOS on vddh to give ncas room. In the DAC's DC bench the step is
 then 97 uA at tt (96 to 99 uA from -20 to 85 C), 91 uA at ss and 104 uA at ff, against 109, 96 and 126 uA before.
 The extracted DAC in its own configuration gives 94.9, 89.7 and 101.1 uA a code between codes 39 and 41 (tt, ss,
-ff), so the ss figure misses the 90 uA bound by 0.3 uA and stands on the pending list.
+ff), so the ss figure missed the 90 uA bound by 0.3 uA. It is met since the copies' cascode gate moved to vcasn
+(Corner closure).
 
 Keep-alive
 ----------
@@ -169,7 +170,8 @@ At a fixed code at tt (schematic) the eye-centre amplitude of the PRBS7 over the
 1.08 at -20 C and 0.85 at 85 C, while the settled amplitude moves under 1%. Holding one part at 27 C while the rest ran
 at 85 C (the instance temperature parameter) moved the ratio by at most 0.03 for each of the front end, the steering
 devices and the VCSEL junction, so no single block carries it. A feed-forward of 0.6 pF, a keep-alive of 2.5 mA and
-the cascode wells on vddh each left the spread of the ratio between 0.18 and 0.23. This is the main cause of the
+the cascode wells on vddh each left the spread of the ratio between 0.18 and 0.23 (the block bench later showed the
+pre-driver carrying about two thirds of it, see Corner closure). This is the main cause of the
 missed ``mod_trimmed`` row: after a trim at 27 C the modulation reads 4.23 to 4.36 mA at -20 C and 3.42 to 3.60 mA at
 85 C (schematic, tt, ``signoff sim ... trim --corner tt --schematic``).
 
@@ -177,7 +179,8 @@ Compliance at the top of the forward-voltage range
 --------------------------------------------------
 In the same trim run, at 85 C and vddh = 3.15 V the modulation falls from 3.43 mA at Vf = 1.85 V to 2.93 mA at 2.3 V:
 the 250 um steering cascode leaves saturation with its source about 0.41 V under vddh. Raising the source takes
-room from the switch and the DAC mirror, whose step per code already falls short (``step_per_code``).
+room from the switch and the DAC mirror, whose step per code already falls short (``step_per_code``). Replaced by the
+wider cascodes under Corner closure.
 
 Feed-forward value on the extracted layout
 ------------------------------------------
@@ -186,7 +189,8 @@ On the schematic 0.8 pF balanced the edge share at tt (0.2%) but gave +26% at ss
 only the DAC. The extracted layout adds 50 to 100 fF on out, the gates and the cascode sources, and 0.8 pF then gave
 +22% at tt with a trim at code 28. On the extracted netlists 0.5, 0.6 and 0.7 pF gave eye heights of 2.91, 3.40 and
 3.41 mA at tt, 2.59, 2.58 and 2.54 mA at ss and 2.80, 3.01 and 3.26 mA at ff, with codes 42, 38, 32 (tt), 37, 30, 26
-(ss) and 46, 44, 41 (ff). 0.6 pF is used.
+(ss) and 46, 44, 41 (ff). 0.6 pF is used. The sweep was redone on the design of the corner closure (README
+table, tt): 0.5, 0.6 and 0.7 pF gave 2.72, 3.20 and 3.17 mA with codes 46, 41 and 34, and 0.6 pF is kept.
 
 Gate edges
 ----------
@@ -240,6 +244,100 @@ alone (three attempts: 112 to 125 ps plain, 71 to 94 ps degenerated at 26 mW, 97
 end's own jitter is 9.0 ps at tt at 18 mW, against 4 ps aimed at (3.4 to 4.1 ps at 26 to 28 mW). Raising the
 pre-driver cascode gate to lift the on drain to 0.5 V gave the pair's tail 20 mV more but put the off drain at 1.17 V
 at ss, too near the 1.26 V limit, and was not kept.
+
+Corner closure
+==============
+
+Unless an entry says otherwise, the figures below were run with ``signoff sim`` on one bench at one corner, on copies
+of the merged extraction and of the schematic netlists with the devices under study resized in the copies. The
+figures of the built design are the README's.
+
+Reference sinks and DAC copies
+------------------------------
+Every copy of nbias had its lv drain under an hv cascode whose gate sat on vdd, so the drain sat one hv gate-source
+voltage under vdd, 0.33 to 0.38 V at ss against the diode's 0.47 to 0.50 V. At code 31 and ss the bias DAC's copy of
+nbias gave 46.0 uA at -20 C and 47.9 uA at 85 C against 50 uA, and the keep-alive's sink 89.7 and 93.2 uA against 100.
+The bias DAC's output rose 6.7% from -20 to 85 C at ss and spread from 2.82 to 3.35 mA over ss, tt and ff (DC bench of
+the bias DAC with the reference, code 31, output 0.27 V under vddh). The reference now makes the cascode gate vcasn
+from one lv and one hv diode in series, at the densities of the nbias diode and of the sink cascodes, fed 50 uA
+through an hv PMOS mirror from a copy whose own cascode gate stays on vdd, so vcasn has no zero-current state. The
+three sinks and both DACs' copies take their cascode gate from vcasn (the DACs' vcasn pin replaces their vdd pin, which
+fed only that gate). The copies' drains now sit within about 20 mV of the diode's, the sinks give 98.8 to 101.6 uA,
+the bias DAC's output moves 2.8% from -20 to 85 C at ss (the rest is the output mirror), and it spreads 3.02 to 3.28 mA
+over the corners. The modulation DAC's extracted step between codes 39 and 41 is 99.2, 97.9 and 100.6 uA (tt, ss, ff,
+``signoff/mod_dac.toml``) against 94.9, 89.7 and 101.1 before.
+
+VCSEL junction over temperature
+-------------------------------
+The bench's junction diode had ngspice's default gap of 1.11 eV. With N = 2 and 1.45 V at 8 mA that made the junction
+voltage rise 0.9 mV/K, so the flatness sweep defined at 27 C reached 2.35 V at 85 C and only 2.26 V at -20 C. A VCSEL's
+forward voltage falls with temperature. The model now has the GaAs gap of 1.42 eV, and the forward voltage at 8 mA
+moves from 1.857 V at -20 C to 1.840 V at 85 C, so every temperature sweeps 1.6 to 2.3 V to within 10 mV.
+
+Compliance at the top of the forward-voltage range
+--------------------------------------------------
+At ss, 85 C, vddh = 3.15 V and Vf = 2.3 V the 250 um out cascode carried 4.7 mA with 0.46 V across it against a
+saturation voltage (PSP's vdss) of 0.54 V, the 100 um bias cascode had 0.64 V against 0.65 V, and the DAC mirror kept
+0.16 V above its own. The hv PMOS needs about 0.8 V of overdrive at this density and temperature, so wider cascodes
+and a source raised into the DAC mirror's margin were tried. Attempts, flatness at ss for -20, 27 and 85 C:
+
+- new reference and VCSEL model alone: 12.2, 12.5 and 13.6%;
+- cascode source 45 mV higher (R7 31.1 um): 10.6, 11.1 and 12.4%;
+- 400 um cascodes, 200 um bias cascode, source 70 mV higher: 5.6, 6.5 and 7.7%;
+- 500 um and 250 um, source 90 mV higher, 0.7 pF feed-forward: 4.0, 4.4 and 5.1%;
+- 550 um, or 500 um with the source 15 mV higher still: 5.02 and 5.05% at 85 C;
+- 600 um and 250 um, source 90 mV higher (R7 23.5 um), 0.7 pF: 3.5, 3.8 and 4.5%.
+
+The 600 um design was drawn (20 um cascode fingers, 1 um DAC output mirrors) and run on its extraction. Its flatness
+met the row (3.0, 3.4 and 3.8%, ``signoff run`` with the 10 ohm shared load described below), but at ff the trim ran
+out of code with either shared load: 3.95 mA at code 63 at 27 C with 22.5 ohm. The raised
+source leaves the DAC mirror only 0.13 to 0.17 V at ff, where vddh is highest and the hv PMOS needs least, and the
+eye-centre amplitude there is 13 to 26% under the settled one. A source referred to ground rather than to vddh would
+suit both ends, but the kit offers no ground-referred voltage other than I times an rppd, which spreads 10%. The
+design keeps the 250 um cascodes with the source 45 mV higher than before (R7 31.1 um, 4.0 kohm), which holds the
+trim inside the code range, and ``flatness`` stays on the pending list with its figures in the README. Both DACs
+keep the 1 um output mirrors (100 um fingers, the same W/L) for their output resistance at low drain voltage.
+
+Off-switch current at ff
+------------------------
+In the 600 um design the switch tail sat about 0.22 V under vddh at ff, 0.18 V above the off gate, and the off switch
+carried 55 uA at -20 C and 0.49 mA at 85 C of a 4 mA tail (block bench, extracted). A 10 ohm shared pre-driver load
+lifted the off gates 0.25 V and cut this to 29 uA (15 ohm gave 97 uA, 7.5 ohm 18 uA), but in the channel it took the
+same 0.25 V from the on switches' drive: the eye at tt fell to 2.45 mA with 25 ps of jitter and the codes went to 29,
+17 and 61. The shared load stays 22.5 ohm. In the built design (250 um cascodes, R7 4.0 kohm) the off switch carries
+11 uA at ff and -20 C and 0.24 mA (6%) at ff and 85 C, and the keep-alive loses 0.08 mA between the two states,
+because its drain moves with the cascode's gate-source voltage.
+
+Eye-centre amplitude over temperature, by block
+-----------------------------------------------
+The output driver's block bench with ideal 35 ps input edges carries most of the temperature effect. At ss a single
+zero took the junction current to 151% of the step at -20 C and 121% at 85 C, a single one to 114% and 104%. Heating
+only the pre-driver (its devices and loads at 85 C, the rest at -20 C, through the instance temperature) gave 131% and
+107%, the switches and keep-alives 147% and 117%, and the cascodes and their replica 148% and 111%, so the pre-driver
+carries about two thirds. Its swing falls from 0.80 to 0.72 V because the off side of the pair carries 0.38 mA at
+-20 C and 1.24 mA at 85 C with the same input. The cascode source is the other slow node: with the switch off it has
+0.45 pF behind 136 ohm at 85 C and 118 ohm at -20 C (1/gm of the cascode at the keep-alive's 1.7 mA), 62 and 52 ps.
+Attempts at the spread of the eye-centre amplitude over the settled one (ratio at -20 C and at 85 C, fixed codes):
+
+- limiting amplifier's last stage at 8.0 and 9.0 mA (swing +20% and +35%): tt 1.05 and 0.90, 1.08 and 0.91; ss 1.26
+  and 1.02, 1.22 and 1.01, against 1.02 and 0.87, 1.26 and 1.03 before, with the jitter at ss up to 39 to 46 ps;
+- feed-forward 0.43 and 0.3 pF: ss 1.19 and 0.96, 1.00 and 0.82, with the eye at ss and 85 C down to 1.9 and 1.2 mA;
+- 150 um cascodes at the replica's density: ss 1.41 and 1.11, tt 1.08 and 0.89.
+
+None changes the spread by more than a fifth, because every part of the main path slows with temperature while the
+feed-forward does not. The ``mod_trimmed`` row stays on the pending list.
+
+Code range across corners
+-------------------------
+With the DACs now accurate at every corner, the trimmed modulation code is set by the feed-forward's share of the
+eye, whose charge follows the rppd and MIM corners (about +21% at ss and -19% at ff). With 250 um cascodes, 0.6 pF and
+the old cascode source the codes were 41, 25 and 50 (tt, ss, ff), and 0.5 pF gave 45, a failed trim at ss and 53 with
+an eye of 2.67 mA at tt. The source 45 mV higher brought ss to 28 on the resized copies, and the drawn design gives
+41, 27 and 52 in the full run, so the codes span 25 against a range of 24. The wider cascodes slow the main path
+most at ff, where the feed-forward is smallest: 400 um with 0.6 pF gave 44, 32 and 59, 500 um with 0.7 pF 42, 28
+and 58, 600 um with 0.7 pF 43, 29 and 59, and 600 um with 0.76 pF 38, 26 and 56, all on resized copies of the
+extraction. No combination tried keeps all three codes between 28 and 52, so ``mod_code_range`` stands on the pending
+list.
 
 Corner crossings
 ================
@@ -554,3 +652,162 @@ The DAC's LSB is set by three mirrors, and each copies its diode at a different 
      - pass
 
 In the vdd-at-0 run only vdd's source was changed, so the code-pin drives still ramp to 1.26 V as in the deck. The worst pair is then the bit 3 switch of the mod DAC, whose gate follows the mod3 pin while both supplies are down. With the pins held at 0 V as well, no lv device sees more than 0.41 V.
+
+Crossings after corner closure
+------------------------------
+
+The blocks that changed in the corner closure (reference, both DACs and the output driver) were run again by hand at the
+same seven points: each block's deck in ``benches/blocks`` with the point's ``.lib`` lines, supplies and ``.temp``
+edited in, in ngspice 45 on the schematic netlists of the built design from ``make netlists``, one thread, no mismatch. All 28 runs
+converged. The front-end blocks did not change and were not run again. The output driver's single-bit reach and its
+off-switch current at the hot fast points remain the misses described above.
+
+.. list-table:: Changed blocks at the crossings
+   :header-rows: 1
+   :widths: 12 6 52 8 22
+
+   * - Block
+     - Point
+     - Key figures
+     - Verdict
+     - What fails
+   * - reference
+     - tt
+     - nbias 0.440 V, vcasn 1.267 V, sinks 98.8 to 101.6 uA, sink drain 0.425 V, lv 0.749 V
+     - pass
+     -
+   * - reference
+     - ss
+     - nbias 0.474 V, vcasn 1.345 V, sinks 98.3 to 100.5 uA, sink drain 0.446 V, lv 0.678 V
+     - pass
+     -
+   * - reference
+     - ff
+     - nbias 0.406 V, vcasn 1.180 V, sinks 99.3 to 102.8 uA, sink drain 0.402 V, lv 0.828 V
+     - pass
+     -
+   * - reference
+     - A
+     - nbias 0.500 V, vcasn 1.407 V, sinks 98.0 to 100.5 uA, sink drain 0.469 V, lv 0.694 V
+     - pass
+     -
+   * - reference
+     - B
+     - nbias 0.378 V, vcasn 1.109 V, sinks 99.3 to 101.8 uA, sink drain 0.374 V, lv 0.708 V
+     - pass
+     -
+   * - reference
+     - C
+     - nbias 0.393 V, vcasn 1.149 V, sinks 99.3 to 102.2 uA, sink drain 0.389 V, lv 0.768 V
+     - pass
+     -
+   * - reference
+     - D
+     - nbias 0.489 V, vcasn 1.386 V, sinks 98.3 to 100.9 uA, sink drain 0.463 V, lv 0.738 V
+     - pass
+     -
+   * - mod_dac
+     - tt
+     - code 40 4.072 mA, LSB 99.3 uA, smallest step 93.2 uA, DNL 0.15 LSB, compliance 4.6%, lv 1.170 V
+     - pass
+     -
+   * - mod_dac
+     - ss
+     - code 40 3.999 mA, LSB 97.2 uA, smallest step 90.0 uA, DNL 0.15 LSB, compliance 4.4%, lv 1.115 V
+     - pass
+     -
+   * - mod_dac
+     - ff
+     - code 40 4.152 mA, LSB 101.5 uA, smallest step 95.9 uA, DNL 0.14 LSB, compliance 4.9%, lv 1.225 V
+     - pass
+     -
+   * - mod_dac
+     - A
+     - code 40 3.915 mA, LSB 96.2 uA, smallest step 92.0 uA, DNL 0.09 LSB, compliance 4.9%, lv 1.114 V
+     - pass
+     -
+   * - mod_dac
+     - B
+     - code 40 4.143 mA, LSB 100.4 uA, smallest step 92.6 uA, DNL 0.17 LSB, compliance 4.4%, lv 1.109 V
+     - pass
+     -
+   * - mod_dac
+     - C
+     - code 40 4.143 mA, LSB 100.9 uA, smallest step 94.5 uA, DNL 0.16 LSB, compliance 4.6%, lv 1.173 V
+     - pass
+     -
+   * - mod_dac
+     - D
+     - code 40 3.999 mA, LSB 97.7 uA, smallest step 92.0 uA, DNL 0.13 LSB, compliance 4.6%, lv 1.167 V
+     - pass
+     -
+   * - bias_dac
+     - tt
+     - code 27 2.867 mA, LSB 102.4 uA, smallest step 97.3 uA, DNL 0.13 LSB, compliance 3.3%, lv 1.170 V
+     - pass
+     -
+   * - bias_dac
+     - ss
+     - code 27 2.816 mA, LSB 100.5 uA, smallest step 95.4 uA, DNL 0.12 LSB, compliance 3.0%, lv 1.115 V
+     - pass
+     -
+   * - bias_dac
+     - ff
+     - code 27 2.927 mA, LSB 104.6 uA, smallest step 99.6 uA, DNL 0.13 LSB, compliance 3.7%, lv 1.225 V
+     - pass
+     -
+   * - bias_dac
+     - A
+     - code 27 2.746 mA, LSB 99.1 uA, smallest step 95.4 uA, DNL 0.07 LSB, compliance 3.7%, lv 1.114 V
+     - pass
+     -
+   * - bias_dac
+     - B
+     - code 27 2.924 mA, LSB 103.7 uA, smallest step 97.8 uA, DNL 0.14 LSB, compliance 3.0%, lv 1.109 V
+     - pass
+     -
+   * - bias_dac
+     - C
+     - code 27 2.920 mA, LSB 104.0 uA, smallest step 98.7 uA, DNL 0.14 LSB, compliance 3.3%, lv 1.173 V
+     - pass
+     -
+   * - bias_dac
+     - D
+     - code 27 2.812 mA, LSB 100.7 uA, smallest step 96.1 uA, DNL 0.11 LSB, compliance 3.3%, lv 1.167 V
+     - pass
+     -
+   * - output_driver
+     - tt
+     - swing 0.681 V, gate 104 and 97 ps, single-bit reach 81.2 and 86.3%, main path 29.9 ps, off switch 0.07%, step 3.872 mA
+     - miss
+     - single-bit reach under 90%
+   * - output_driver
+     - ss
+     - swing 0.729 V, gate 115 and 107 ps, single-bit reach 77.0 and 85.0%, main path 35.3 ps, off switch 0.05%, step 3.862 mA
+     - miss
+     - single-bit reach under 90%
+   * - output_driver
+     - ff
+     - swing 0.572 V, gate 98 and 89 ps, single-bit reach 85.4 and 86.1%, main path 28.5 ps, off switch 0.26%, step 3.859 mA
+     - miss
+     - single-bit reach under 90%
+   * - output_driver
+     - A
+     - swing 0.788 V, gate 110 and 101 ps, single-bit reach 78.3 and 89.1%, main path 33.9 ps, off switch 0.00%, step 3.910 mA
+     - miss
+     - single-bit reach under 90%
+   * - output_driver
+     - B
+     - swing 0.537 V, gate 99 and 93 ps, single-bit reach 84.1 and 85.7%, main path 28.4 ps, off switch 2.17%, step 3.652 mA
+     - miss
+     - single-bit reach under 90%, off switch over 0.5%, step under 3.8 mA
+   * - output_driver
+     - C
+     - swing 0.680 V, gate 116 and 112 ps, single-bit reach 79.6 and 81.1%, main path 18.7 ps, off switch 1.02%, step 3.762 mA
+     - miss
+     - single-bit reach under 90%, off switch over 0.5%, step under 3.8 mA
+   * - output_driver
+     - D
+     - swing 0.639 V, gate 91 and 91 ps, single-bit reach 83.3 and 90.8%, main path 38.5 ps, off switch 0.01%, step 3.895 mA
+     - miss
+     - single-bit reach under 90%

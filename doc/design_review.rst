@@ -316,3 +316,61 @@ that the design uses.
      - Every probe drew 133 to 155 mW at tt and ff.
      - The DAC reference sides cut from about 10 to 3 mW before the keep-alive is spent.
      - ``channel`` row ``power`` at tt.
+
+Corner closure
+--------------
+
+Closing the corners with mismatch on the extracted blocks turned up these cases. Each was found by a run named in the
+design notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 40 30 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - CC1
+     - high
+     - Every copy of nbias had its drain one hv gate-source voltage under vdd, 0.13 to 0.17 V under the diode's at ss,
+       so the DACs ran 8% low at ss and 7% high at ff and rose 4 to 7% from -20 to 85 C. ``bias_trimmed`` missed at 7
+       of 36 points and the modulation DAC's step was 89.7 uA a code at ss.
+     - The reference makes the cascode gate vcasn from an lv and an hv diode in series, and every sink and DAC copy
+       takes it.
+     - ``signoff/mod_dac.toml`` row ``step_code40``; channel row ``bias_trimmed``.
+   * - CC2
+     - medium
+     - The bench VCSEL's junction had silicon's default gap, so its forward voltage rose 0.9 mV/K and the flatness sweep
+       reached 2.35 V at 85 C but only 2.26 V at -20 C.
+     - GaAs gap (1.42 eV) in ``benches/vcsel.spice``, -0.16 mV/K.
+     - Row ``flatness`` at -20, 27 and 85 C.
+   * - CC3
+     - high
+     - At ss, 85 C, 3.15 V and Vf = 2.3 V the 250 um out cascode had 0.46 V across it against 0.54 V of saturation
+       voltage, and the flatness was 12 to 14% with the corrected bench.
+     - 600 um steering cascodes met the row but ran the trim out of code at ff, where the raised source starves the
+       DAC mirror. The design keeps 250 um with the source 45 mV higher and 1 um DAC output mirrors; not met.
+     - Row ``flatness``, on the pending list.
+   * - CC4
+     - high
+     - With the cascode source raised the switch tail sits above the off gate at ff, and at 85 C the off switch
+       carried 0.49 mA of a 4 mA tail with 600 um cascodes.
+     - A 10 ohm shared pre-driver load lifted the off gates above the tail but cost the on switches the same drive,
+       and the eye at tt fell to 2.45 mA. Not fixed: 0.24 mA (6%) at ff and 85 C in the built design.
+     - ``benches/blocks/output_driver.spice`` (``off_switch_pct``); ``signoff/output_driver.toml`` row ``step``.
+   * - CC5
+     - high
+     - The eye-centre amplitude over the settled one falls from about 1.26 to 1.03 between -20 and 85 C at ss and from
+       1.02 to 0.87 at tt, so a 27 C trim cannot hold 5%. Two thirds of it is the pre-driver, whose off side conducts
+       at 85 C, and the rest the cascode source's 1/gm and capacitance.
+     - None found within the power limit; three attempts and their figures in the design notes.
+     - Rows ``mod_trimmed`` and ``edge_share``, both on the pending list.
+   * - CC6
+     - medium
+     - With accurate DACs the trimmed code follows the feed-forward's share of the eye, which follows the rppd and MIM
+       corners. With the old cascode source the ss code fell to 25, and no feed-forward value kept the codes between
+       28 and 52 with wider cascodes.
+     - The cascode source 45 mV higher lifts the ss code to 27; not met (41, 27 and 52).
+     - Row ``mod_code_range``, on the pending list.

@@ -18,9 +18,9 @@ import pya
 
 DIODE_COUNT = 4
 MIRROR_COUNT = 32
-OUT_W = 50.0
-OUT_NG = 10
-OUT_L = 0.5
+OUT_W = 100.0
+OUT_NG = 20
+OUT_L = 1.0
 OUT_PER_ROW = 5
 
 COLS, ROWS = 23, 3
@@ -283,7 +283,7 @@ box(POLY, xm12_gates[0][0], ref_y - 0.62, xm12_gates[-1][1], ref_y - 0.18)
 for a, b in xm12_gates:
     box(CONT, (a + b) / 2 - 0.08, ref_y - 0.48, (a + b) / 2 + 0.08, ref_y - 0.32)
 box(METAL[1], xm12_gates[0][0], ref_y - 0.53, xm12_gates[-1][1], ref_y - 0.27)
-label(1, 'vdd', xm12_gates[0][0], ref_y - 0.53, xm12_gates[0][0] + 1.0, ref_y - 0.27)
+label(1, 'vcasn', xm12_gates[0][0], ref_y - 0.53, xm12_gates[0][0] + 1.0, ref_y - 0.27)
 
 # hv pmos pair as one row of eight fingers, XM8 on the outer drains and XM9 on the inner two
 pair = place('pmosHV', {'w': '32u', 'l': '1u', 'ng': '8'}, pair_x, ref_y)

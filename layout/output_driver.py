@@ -20,7 +20,7 @@ SHARED_LOAD = (60.0, 5.19)          # R1
 LOAD = (40.0, 5.23)                 # R2 R3
 BLEED = (2.0, 15.0)                 # R4 R5
 DUMMY_LOAD = (40.0, 5.88)           # R6
-VCP_LOAD = (2.0, 34.6)              # R7
+VCP_LOAD = (2.0, 31.1)              # R7
 PULL_UP = (0.5, 96.0)               # R8 to R11
 
 # cap_cmim sides, um
@@ -236,7 +236,7 @@ GATE_X = [7.0, 13.0]
 SRC_X = [4.0, 10.0, 16.0]
 STRIP = 1.6
 KEEP_BANDS = ((0.3, 1.5), (3.5, 4.7))
-CASCODE_BANDS = ((0.3, 3.0), (7.0, 9.7))
+CASCODE_BANDS = ((0.3, 0.3 * CASCODE[2]), (0.7 * CASCODE[2], CASCODE[2] - 0.3))
 
 # tail M5
 tail_fingers = round(TAIL[0] / TAIL[2] / TAIL_ROWS)
@@ -397,7 +397,9 @@ for x, source, drain in ((-1.82 - cascode_width, 'src_out', 'out'), (1.82, 'src_
         nets = [source if k % 2 == 0 else drain for k in range(bias_fingers + 1)]
         size, width = BIAS_CASCODE, bias_width
     else:
-        nets = [source] + [source if k % 2 else drain for k in range(1, cascode_fingers)] + [drain]
+        # each dummy repeats the column at its end, source or drain by the parity of the fingers
+        nets = [source if k % 2 == 0 else drain for k in range(cascode_fingers - 1)]
+        nets = [nets[0]] + nets + [nets[-1]]
         nets = nets if x < 0 else nets[::-1]
         size, width = CASCODE, cascode_width
     columns, gates = mos('pmosHV', size, nets, x, cascode_y)
@@ -410,7 +412,17 @@ for x, source, drain in ((-1.82 - cascode_width, 'src_out', 'out'), (1.82, 'src_
         dummy(columns, gates, 0, 1, cascode_y - 0.62, cascode_y)
         dummy(columns, gates, len(gates) - 1, 1, cascode_y - 0.62, cascode_y)
     ntap(x, cascode_y - 2.0, x + width, cascode_y - 1.0)
-    well(x - 0.7, cascode_y - 2.7, x + width + 0.7, cascode_y + size[2] + 0.9, thick=True)
+    well(x - 0.7, cascode_y - 2.7, x + width + 0.7, cascode_y + size[2] + 3.0, thick=True)
+
+    # a second tie above the gate bar keeps the top of long fingers within 20 um of a tap (LU.a)
+    tie = ntap(x, cascode_y + size[2] + 1.3, x + width, cascode_y + size[2] + 2.3)
+    if source == 'ibias':
+        tie_x = x + width / 2
+    else:
+        tie_x = (x - SRC_X[-1]) / 2 if x < 0 else (x + width + SRC_X[-1]) / 2
+    strips([tie_x], STRIP, cascode_y + CASCODE_BANDS[0][0], tie.top)
+    taps([tie_x], STRIP, cascode_y + CASCODE_BANDS[0][0], cascode_y + CASCODE_BANDS[0][1])
+    stack(1, 3, tie_x - STRIP / 2, tie.bottom, tie_x + STRIP / 2, tie.top)
 source_band = [cascode_y + y for y in CASCODE_BANDS[0]]
 drain_band = [cascode_y + y for y in CASCODE_BANDS[1]]
 box(METAL[2], bias_x + 0.5, drain_band[0], -1.32 - cascode_width, drain_band[1])
@@ -440,9 +452,10 @@ box(METAL[1], inner[1][0], inner[1][1], outer[0][2], inner[1][3])
 box(METAL[2], 1.32 + cascode_width, drain_band[0], outer[1][2], drain_band[1])
 for head in (inner[0], outer[1]):
     vias(1, head[0], drain_band[0] + 0.1, head[2], drain_band[1] - 0.1)
-box(METAL[2], inner[1][0], cascode_y + 12.0, VSS_LANE[1], cascode_y + 16.0)
-vias(1, inner[1][0], cascode_y + 12.0, outer[0][2], cascode_y + 16.0)
-vias(1, VSS_LANE[0], cascode_y + 12.0, VSS_LANE[1], cascode_y + 16.0)
+vss_band = (cascode_y + 0.4 * CASCODE[2], cascode_y + 0.6 * CASCODE[2])
+box(METAL[2], inner[1][0], vss_band[0], VSS_LANE[1], vss_band[1])
+vias(1, inner[1][0], vss_band[0], outer[0][2], vss_band[1])
+vias(1, VSS_LANE[0], vss_band[0], VSS_LANE[1], vss_band[1])
 
 # feed-forward C2/C3, each over its cascode, top plates crossed through the middle
 cap_y = cascode_y + CASCODE[2] + 2.5
@@ -498,7 +511,7 @@ stack(2, 6, VDDH_LANE[0], keep_y - 2.5, VDDH_LANE[1], keep_y - 0.8)
 
 # vss lanes, C1 bottom plate joins at the foot of the right one
 box(METAL[1], -HALF, 0.0, -HALF + 1.8, pair_y + 7.22)
-box(METAL[1], VSS_LANE[0], 0.0, VSS_LANE[1], cascode_y + 16.0)
+box(METAL[1], VSS_LANE[0], 0.0, VSS_LANE[1], vss_band[1])
 label(1, 'vss', -HALF, 2.0, -HALF + 1.8, 4.0)
 
 # vcn replica: M6/M7 common centroid, M8 and M9 below the vcn rail

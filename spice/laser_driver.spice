@@ -8,9 +8,9 @@ xamplifier rx_p rx_n la_p la_n nbias vdd vss limiting_amp
 xdriver la_p la_n out tail bias_node nbias ib_vcn ib_vcp ib_keep vddh vss output_driver
 
 * currents
-xmod mod0 mod1 mod2 mod3 mod4 mod5 nbias tail vdd vddh vss mod_dac
-xbias bias0 bias1 bias2 bias3 bias4 bias5 nbias bias_node vdd vddh vss bias_dac
-xreference iref nbias ib_vcn ib_vcp ib_keep vdd vss reference
+xmod mod0 mod1 mod2 mod3 mod4 mod5 nbias tail vcasn vddh vss mod_dac
+xbias bias0 bias1 bias2 bias3 bias4 bias5 nbias bias_node vcasn vddh vss bias_dac
+xreference iref nbias ib_vcn ib_vcp ib_keep vcasn vdd vddh vss reference
 
 * wire loads, estimates: receiver to amplifier, side by side
 xwire_rx_p rx_p vss cparasitic c=10f
@@ -28,6 +28,7 @@ xwire_nbias nbias vss cparasitic c=60f
 xwire_vcn ib_vcn vss cparasitic c=15f
 xwire_vcp ib_vcp vss cparasitic c=15f
 xwire_keep ib_keep vss cparasitic c=15f
+xwire_vcasn vcasn vss cparasitic c=30f
 
 * wire loads, estimates: output to the pad
 xwire_out out vss cparasitic c=100f

@@ -34,9 +34,9 @@ T {nbias} -75 44 0 0 0.2 0.2 {}
 B 5 97.5 -72.5 102.5 -67.5 {name=iout dir=out}
 L 7 80 -70 100 -70 {}
 T {iout} 75 -76 0 1 0.2 0.2 {}
-B 5 97.5 -52.5 102.5 -47.5 {name=vdd dir=inout}
+B 5 97.5 -52.5 102.5 -47.5 {name=vcasn dir=in}
 L 7 80 -50 100 -50 {}
-T {vdd} 75 -56 0 1 0.2 0.2 {}
+T {vcasn} 75 -56 0 1 0.2 0.2 {}
 B 5 97.5 -32.5 102.5 -27.5 {name=vddh dir=inout}
 L 7 80 -30 100 -30 {}
 T {vddh} 75 -36 0 1 0.2 0.2 {}

@@ -12,17 +12,17 @@ C {ipin.sym} -400 -320 0 0 {name=p5 lab=mod4}
 C {ipin.sym} -400 -300 0 0 {name=p6 lab=mod5}
 C {ipin.sym} -400 -280 0 0 {name=p7 lab=nbias}
 C {opin.sym} -400 -260 0 0 {name=p8 lab=iout}
-C {iopin.sym} -400 -240 0 0 {name=p9 lab=vdd}
+C {ipin.sym} -400 -240 0 0 {name=p9 lab=vcasn}
 C {iopin.sym} -400 -220 0 0 {name=p10 lab=vddh}
 C {iopin.sym} -400 -200 0 0 {name=p11 lab=vss}
 T {output mirror 4:32} 0 -700 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -560 0 0 {name=M20 l=0.5u w=50u ng=10 m=4 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -560 0 0 {name=M20 l=1u w=100u ng=20 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -590 0 1 {name=l12 sig_type=std_logic lab=vddh}
 C {lab_pin.sym} -20 -560 0 0 {name=l13 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 20 -530 0 1 {name=l14 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 20 -560 0 1 {name=l15 sig_type=std_logic lab=vddh}
-T {5.2 mA (code 52) at 0.25 V, short L keeps the tail node light} 90 -570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -560 0 0 {name=M21 l=0.5u w=50u ng=10 m=32 model=sg13_lv_pmos spiceprefix=X}
+T {5.2 mA (code 52) down to 0.17 V, 1 um for output resistance there} 90 -570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -560 0 0 {name=M21 l=1u w=100u ng=20 m=32 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -590 0 1 {name=l16 sig_type=std_logic lab=vddh}
 C {lab_pin.sym} 380 -560 0 0 {name=l17 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 420 -530 0 1 {name=l18 sig_type=std_logic lab=iout}
@@ -166,7 +166,7 @@ C {lab_pin.sym} 400 -670 0 1 {name=lu18 sig_type=std_logic lab=pgate}
 T {1.4 pF, holds pgate against the tail's Cgd} 460 -690 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 -470 0 0 {name=M12 l=0.45u w=60u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -500 0 1 {name=lu19 sig_type=std_logic lab=pcopy}
-C {lab_pin.sym} 780 -470 0 0 {name=lu20 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 780 -470 0 0 {name=lu20 sig_type=std_logic lab=vcasn}
 C {lab_pin.sym} 820 -440 0 1 {name=lu21 sig_type=std_logic lab=pcopy_low}
 C {lab_pin.sym} 820 -470 0 1 {name=lu22 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1100 -470 0 0 {name=M11 l=0.45u w=60u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}

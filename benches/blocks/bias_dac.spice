@@ -37,8 +37,8 @@ vkeep ib_keep 0 {vddh-0.7}
 * out cascode source in the output driver
 vtail iout 0 {vddh-0.4}
 
-xref iref nbias ib_vcn ib_vcp ib_keep vdd 0 reference
-xdac bias0 bias1 bias2 bias3 bias4 bias5 nbias iout vdd vddh 0 bias_dac
+xref iref nbias ib_vcn ib_vcp ib_keep vcasn vdd vddh 0 reference
+xdac bias0 bias1 bias2 bias3 bias4 bias5 nbias iout vcasn vddh 0 bias_dac
 
 .control
 set num_threads=1

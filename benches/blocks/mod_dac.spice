@@ -37,8 +37,8 @@ vkeep ib_keep 0 {vddh-0.7}
 * tail node of the output driver
 vtail iout 0 {vddh-0.25}
 
-xref iref nbias ib_vcn ib_vcp ib_keep vdd 0 reference
-xdac mod0 mod1 mod2 mod3 mod4 mod5 nbias iout vdd vddh 0 mod_dac
+xref iref nbias ib_vcn ib_vcp ib_keep vcasn vdd vddh 0 reference
+xdac mod0 mod1 mod2 mod3 mod4 mod5 nbias iout vcasn vddh 0 mod_dac
 
 .control
 set num_threads=1

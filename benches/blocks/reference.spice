@@ -19,7 +19,7 @@ vvcn ib_vcn 0 0.7
 vvcp ib_vcp 0 0.7
 vkeep ib_keep 0 0.7
 
-xref iref nbias ib_vcn ib_vcp ib_keep vdd 0 reference
+xref iref nbias ib_vcn ib_vcp ib_keep vcasn vdd vddh 0 reference
 
 .control
 set num_threads=1
@@ -30,6 +30,7 @@ let vh = 0
 let stress = 0
 let nbias_v = 0
 let iref_pin_v = 0
+let vcasn_v = 0
 let ivcn_low_ua = 0
 let ivcp_low_ua = 0
 let ikeep_low_ua = 0
@@ -47,11 +48,12 @@ let vd = v(vdd)
 let vh = v(vddh)
 let nbias_v = v(nbias)
 let iref_pin_v = v(iref)
+let vcasn_v = v(vcasn)
 let ivcn_low_ua = -i(vvcn) * 1e6
 let ivcp_low_ua = -i(vvcp) * 1e6
 let ikeep_low_ua = -i(vkeep) * 1e6
 let drain_low_v = v(xref.ib_vcn_low)
-foreach e v(nbias) v(xref.ib_vcn_low) v(xref.ib_vcp_low) v(xref.ib_keep_low) v(xref.ib_vcn_low)-v(nbias)
+foreach e v(nbias) v(xref.ib_vcn_low) v(xref.ib_vcp_low) v(xref.ib_keep_low) v(xref.ib_vcn_low)-v(nbias) v(xref.pvc_low) v(xref.stack)
   let stress = mx(stress, abs($e))
 end
 
@@ -64,7 +66,7 @@ let ivcn_high_ua = -i(vvcn) * 1e6
 let ivcp_high_ua = -i(vvcp) * 1e6
 let ikeep_high_ua = -i(vkeep) * 1e6
 let drain_high_v = v(xref.ib_vcn_low)
-foreach e v(nbias) v(xref.ib_vcn_low) v(xref.ib_vcp_low) v(xref.ib_keep_low) v(xref.ib_vcn_low)-v(nbias)
+foreach e v(nbias) v(xref.ib_vcn_low) v(xref.ib_vcp_low) v(xref.ib_keep_low) v(xref.ib_vcn_low)-v(nbias) v(xref.pvc_low) v(xref.stack)
   let stress = mx(stress, abs($e))
 end
 
@@ -72,7 +74,7 @@ end
 alter vdd dc = 0
 op
 let isink_vdd_off_ua = -(i(vvcn) + i(vvcp) + i(vkeep)) * 1e6
-foreach e v(nbias) v(xref.ib_vcn_low) v(xref.ib_vcp_low) v(xref.ib_keep_low) v(xref.ib_vcn_low)-v(nbias)
+foreach e v(nbias) v(xref.ib_vcn_low) v(xref.ib_vcp_low) v(xref.ib_keep_low) v(xref.ib_vcn_low)-v(nbias) v(xref.pvc_low) v(xref.stack)
   let stress = mx(stress, abs($e))
 end
 
@@ -81,12 +83,12 @@ alter vdd dc = $&vd
 alter iref dc = 0
 op
 let isink_iref_off_ua = -(i(vvcn) + i(vvcp) + i(vkeep)) * 1e6
-foreach e v(nbias) v(xref.ib_vcn_low) v(xref.ib_vcp_low) v(xref.ib_keep_low) v(xref.ib_vcn_low)-v(nbias)
+foreach e v(nbias) v(xref.ib_vcn_low) v(xref.ib_vcp_low) v(xref.ib_keep_low) v(xref.ib_vcn_low)-v(nbias) v(xref.pvc_low) v(xref.stack)
   let stress = mx(stress, abs($e))
 end
 let lv_stress_v = stress
 
-print nbias_v iref_pin_v
+print nbias_v iref_pin_v vcasn_v
 print ivcn_low_ua ivcp_low_ua ikeep_low_ua drain_low_v
 print ivcn_high_ua ivcp_high_ua ikeep_high_ua drain_high_v
 print isink_vdd_off_ua isink_iref_off_ua

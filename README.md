@@ -34,28 +34,28 @@ that output_driver and mod_dac are "extracted by the project". The first cut's f
 | Row | Limit | tt | ss | ff | Status | First cut (tt, ss, ff) |
 |---|---|---|---|---|---|---|
 | function, bit errors | 0 | 0 | 0 | 0 | met | 0, 0, 0 |
-| eye_height, junction current | ≥ 2.8 mA | 3.13 | 2.17 | 3.27 | met at tt and ff | 3.10, 1.76, 2.02 |
-| ddj | ≤ 20 ps | 13.8 | 29.9 | 8.2 | met at tt and ff | 14.6, 38.0, 25.6 |
-| lv_stress, PRBS7 run | ≤ 1.26 V | 1.14 | 1.08 | 1.19 | met | 1.14, 1.08, 1.20 |
+| eye_height, junction current | ≥ 2.8 mA | 3.20 | 2.14 | 3.24 | met at tt and ff | 3.10, 1.76, 2.02 |
+| ddj | ≤ 20 ps | 13.2 | 31.4 | 10.4 | met at tt and ff | 14.6, 38.0, 25.6 |
+| lv_stress, PRBS7 run | ≤ 1.26 V | 1.14 | 1.10 | 1.19 | met | 1.14, 1.08, 1.20 |
 | lv_stress_supply_order | ≤ 1.26 V | 1.18 | 1.13 | 1.23 | met | 1.17, 1.11, 1.23 |
-| power, vdd and vddh | ≤ 130 mW | 126.9 | | | met | 129.8 |
-| mod_trimmed | 3.8 to 4.2 mA | 3.03 to 4.34 | 2.99 to 4.14 | 2.88 to 4.47 | not met | 3.23 to 4.41, 3.19 to 3.94, 2.79 to 4.47 |
-| bias_trimmed | 5.7 to 6.3 mA | 5.79 to 6.23 | 5.57 to 6.08 | 6.09 to 6.32 | not met (met in the first cut) | 5.84 to 6.11, 5.77 to 6.09, 6.06 to 6.21 |
-| mod_untrimmed (reported) | | 3.43 to 4.34 | 3.66 to 4.50 | 3.12 to 4.22 | | |
-| bias_untrimmed (reported) | | 6.08 to 6.61 | 5.54 to 6.14 | 6.65 to 7.08 | | |
-| flatness, 1.6 to 2.3 V, ss at -20, 27, 85 C | ≤ 5% | | 7.04, 9.36, 13.7 | | not met (met in the first cut) | 2.30, 2.05, 4.26 |
-| flatness_2v5 (stretch) | ≤ 5% | | 15.8 to 25.5 | | not met | 4.95 to 12.5 |
+| power, vdd and vddh | ≤ 130 mW | 127.7 | | | met | 129.8 |
+| mod_trimmed | 3.8 to 4.2 mA | 3.12 to 4.41 | 3.07 to 4.27 | 2.88 to 4.45 | not met | 3.23 to 4.41, 3.19 to 3.94, 2.79 to 4.47 |
+| bias_trimmed | 5.7 to 6.3 mA | 5.81 to 6.14 | 5.76 to 6.13 | 5.80 to 6.08 | met | 5.84 to 6.11, 5.77 to 6.09, 6.06 to 6.21 |
+| mod_untrimmed (reported) | | 3.44 to 4.43 | 3.83 to 4.71 | 2.93 to 4.03 | | |
+| bias_untrimmed (reported) | | 6.32 to 6.68 | 6.22 to 6.61 | 6.46 to 6.79 | | |
+| flatness, 1.6 to 2.3 V, ss at -20, 27, 85 C | ≤ 5% | | 10.6, 11.1, 12.4 | | not met (met in the first cut) | 2.30, 2.05, 4.26 |
+| flatness_2v5 (stretch) | ≤ 5% | | 23.5 to 23.6 | | not met | 4.95 to 12.5 |
 | model_agreement | ≤ 5% | | | | model not built | |
 
 The project's own rows on the channel bench show whether the DAC sets the modulation:
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
-| mod_code_range, trimmed mod code | 28 to 52 | 42 | 30 | 48 | met |
-| edge_share, eye centre against settled, -20 and 85 C | ±5% | -10.3 to 4.7 | 8.5 to 34.1 | -20.2 to -6.2 | not met |
-| step_per_code, settled, codes 38 to 42 | 90 to 110 uA | 70.1 | 53.6 | 71.9 | not met |
-| swing_temperature, pre-driver, -20 against 85 C | ≤ 3% | 14.6 | 11.0 | 21.5 | not met |
-| bias_movement, bias DAC output with the data | ≤ 2% | 1.27 | 1.61 | 1.30 | met |
+| mod_code_range, trimmed mod code | 28 to 52 | 41 | 27 | 52 | not met at ss (met before the DACs were made accurate) |
+| edge_share, eye centre against settled, -20 and 85 C | ±5% | -9.1 to 4.2 | 7.9 to 29.2 | -20.1 to -8.7 | not met |
+| step_per_code, settled, codes 38 to 42 | 90 to 110 uA | 64.8 | 67.6 | 72.7 | not met |
+| swing_temperature, pre-driver, -20 against 85 C | ≤ 3% | 14.8 | 10.6 | 23.1 | not met |
+| bias_movement, bias DAC output with the data | ≤ 2% | 0.62 | 0.87 | 0.56 | met |
 
 The drawn blocks' own configurations judge them alone, extracted: `signoff/output_driver.toml` (steered step into the
 VCSEL load with a 4.0 mA tail, 3.8 to 4.1 mA) and `signoff/mod_dac.toml` (output at code 40, step per code, DNL at
@@ -63,11 +63,13 @@ code 32). The bias DAC, which stays a schematic, has `signoff/bias_dac.toml` of 
 configuration carries a planted layout fault and the DAC's carries a circuit fault, all caught by LVS; the bias DAC's
 planted circuit fault is caught by its output row.
 
-The revised output stage closes the eye and the jitter at ff and keeps them at tt, and it lowers the power. It does not
-close ss, where the gates and the front end are too slow for single bits. The modulation after trim still moves with
-temperature, and the compliance at Vf = 2.3 V, which the first cut's wide cascode carrying the bias held, is lost. The
-rows not met stand in `signoff/pending` with their reasons, and `doc/design_notes.rst` records the causes and the
-attempts made.
+The revised output stage closes the eye and the jitter at tt and ff. It does not close ss, where the gates and the
+front end are too slow for single bits. Since the reference's copies have their drains at the diode's level, both
+DACs hold their step within 3% over the corners and the bias after trim is met. The modulation after trim still moves
+with temperature, because the main path slows as it heats and the feed-forward does not, and the compliance at
+Vf = 2.3 V, which the first cut's wide cascode carrying the bias held, is lost: wide enough cascodes starve the DAC
+mirror at ff. The rows not met stand in `signoff/pending` with their reasons, and `doc/design_notes.rst` records the
+causes and the attempts made.
 
 ## Output stage
 
@@ -75,8 +77,9 @@ The modulation DAC's current is the tail of two lv PMOS switches (160 um) whose 
 drain feeds an hv PMOS steering cascode (250 um), one into out and one into a 40 ohm dummy load. Each cascode source
 also gets 1.7 mA from an lv PMOS keep-alive, so the cascode stays on through its off bits, and the out side's
 keep-alive is part of the bias. The bias DAC's current reaches out through its own 100 um hv PMOS cascode, so the bias
-mirror never sees the data. The cascode gate comes from an hv PMOS replica at the on cascode's density under 4.5 kohm,
-which sets the switch drains about 0.41 V under vddh.
+mirror never sees the data. The cascode gate comes from an hv PMOS replica at the on cascode's density under 4.0 kohm,
+which sets the switch drains about 0.37 V under vddh. At ss and 85 C the hv PMOS needs about 0.5 V across it, so with
+vddh at 3.15 V the out cascode leaves saturation as out nears 2.3 V (see the flatness row).
 
 The pre-driver is an lv NMOS pair (240 um, 20 mA) under hv NMOS cascodes, with 34 ohm rppd loads that hang from vddh
 through a shared 22.5 ohm rppd. Its outputs sit 0.45 V under vddh when off and about 1.15 V under when on, so the
@@ -91,30 +94,31 @@ bondwire ahead of the main path. The table comes from `make feedforward`, which 
 copies of the schematic and of the extracted output driver and runs the channel bench at tt on the extracted layouts,
 trimmed for each value and at the codes trimmed for the chosen value.
 
-| feed-forward (fF) | bit errors | eye height (mA) | DDJ (ps) | power (mW) | mod code | edge share, trimmed (%) | step (uA a code) | edge share at codes 38, 19 (%) |
+| feed-forward (fF) | bit errors | eye height (mA) | DDJ (ps) | power (mW) | mod code | edge share, trimmed (%) | step (uA a code) | edge share at codes 41, 21 (%) |
 |---|---|---|---|---|---|---|---|---|
-| 0 | 0 | 3.39 | 16.0 | 131.0 | 40 | -7.4 | 87 | -7.1 |
-| 400 | 0 | 2.47 | 14.6 | 132.3 | 46 | -14.1 | 79 | -10.4 |
-| 500 | 0 | 2.91 | 11.0 | 131.7 | 42 | -8.5 | 79 | -5.5 |
-| 600 | 0 | 3.40 | 9.1 | 130.7 | 38 | -1.4 | 75 | -1.4 |
-| 700 | 0 | 3.41 | 12.5 | 129.6 | 32 | 11.9 | 65 | 2.7 |
-| 800 | 0 | 3.23 | 14.8 | 128.8 | 28 | 22.2 | 75 | 7.8 |
+| 0 | 0 | 3.30 | 17.5 | 127.9 | 44 | -7.8 | 84 | -7.5 |
+| 400 | 0 | 2.28 | 19.3 | 129.1 | 51 | -13.6 | 69 | -9.9 |
+| 500 | 0 | 2.72 | 10.6 | 128.2 | 46 | -8.2 | 65 | -5.3 |
+| 600 | 0 | 3.20 | 13.2 | 127.7 | 41 | -1.7 | 65 | -1.7 |
+| 700 | 0 | 3.17 | 18.2 | 126.4 | 34 | 13.6 | 71 | 2.7 |
+| 800 | 0 | 3.03 | 21.9 | 125.7 | 29 | 28.4 | 79 | 7.6 |
 
 The edge share is the eye-centre amplitude of the trim pattern against the settled amplitude of the PRBS7's runs of
-five and more, in percent. Without the capacitors the main path alone leaves the eye-centre amplitude 7% short of the
-settled one and the jitter at 16 ps. 400 fF leads the cascode current and cancels part of it, as in the first cut.
-0.6 pF brings the edge share to -1.4% and the jitter to 9.1 ps, and at the codes trimmed for it the capacitor moves
-the eye-centre amplitude by about 6% between 0 and 0.6 pF, the feed-forward's share of the eye at tt. Larger values
-over-emphasise the edges and push the trim down the code range. The capacitor's charge follows the rppd and MIM
-corners, so the share is about +12% at ss and -12% at ff (see Results). 0.6 pF is used. The figures are from the
-extracted output driver and modulation DAC, the other blocks schematic, at tt, 27 C.
+five and more, in percent. Without the capacitors the main path alone leaves the eye-centre amplitude 8% short of the
+settled one and the jitter at 17.5 ps. 400 fF leads the cascode current and cancels part of it, as in the first cut.
+0.6 pF brings the edge share to -1.7% and the jitter to 13.2 ps, and at the codes trimmed for it the capacitor moves
+the eye-centre amplitude by about 6% between 0 and 0.6 pF, the feed-forward's share of the eye at tt. 0.5 pF has less
+jitter but an eye under 2.8 mA, and larger values over-emphasise the edges and push the trim down the code range. The
+capacitor's charge follows the rppd and MIM corners, so the share is +8 to +29% at ss and -9 to -20% at ff over
+temperature (see Results). 0.6 pF is used. The figures are from the extracted output driver and modulation DAC, the
+other blocks schematic, at tt, 27 C, from `make feedforward` on this revision.
 
 ## Layout
 
 | Block | Size | Picture |
 |---|---|---|
 | output_driver | 182 x 193 um | `doc/output_driver_layout.png` |
-| mod_dac | 88 x 171 um | `doc/mod_dac_layout.png` |
+| mod_dac | 175 x 171 um | `doc/mod_dac_layout.png` |
 
 The DAC's 63 units are one device each, in a common-centroid array of three rows with a ring of dummies, every bit's
 centroid at the array centre and the unit diode's four fingers around bit 0. The output mirror's diode and mirror
@@ -148,9 +152,9 @@ A floating code pin reads as 0. The nominal codes are 40 for modulation and 25 f
 | input_receiver | vdd | two 50 ohm rppd to a decoupled common-mode node, one lv NMOS CML stage | 3.2 mA |
 | limiting_amp | vdd | two lv NMOS CML stages with rppd loads, driving the pre-driver pair | 2.5 mA and 6.7 mA, tails biased at 1.7 uA/um from nbias |
 | output_driver | vddh | level-shifted pre-driver, lv PMOS switches, hv steering cascodes with lv PMOS keep-alives, bias cascode, 0.6 pF feed-forward, cascode bias | 20 mA pre-driver, 1.7 mA a keep-alive |
-| mod_dac | vdd, vddh | 63 lv NMOS units of 12.5 uA (one m-instance a bit) on a unit diode, hv NMOS cascode, lv PMOS mirror 4:32 | 4 mA out at code 40 |
+| mod_dac | vdd, vddh | 63 lv NMOS units of 12.5 uA (one m-instance a bit) on a unit diode, hv NMOS cascode, lv PMOS mirror 4:32 of 1 um length | 4 mA out at code 40 |
 | bias_dac | vdd, vddh | as mod_dac | 2.5 mA out at code 25 |
-| reference | vdd | lv NMOS diode for iref, three 100 uA sinks under hv NMOS cascodes | 0.4 mA |
+| reference | vdd, vddh | lv NMOS diode for iref, three 100 uA sinks under hv NMOS cascodes, the cascode gate vcasn from an lv and an hv diode in series | 0.5 mA |
 
 Every CML load pair in the vdd domain hangs from vdd through a shared rppd, and every CML output has a bleeder, so no
 output rests at vdd even with iref absent. The cascode sources, the tail and the bias node have 50 kohm rppd pull-ups
@@ -168,7 +172,7 @@ in the diode alone.
 | VCSEL pad capacitance | 80 fF |
 | series resistance | 50 ohm |
 | junction capacitance | 200 fF, beside the diode |
-| junction diode | IS = 5.3e-15 A, N = 2 (1.45 V at 8 mA, 27 C) |
+| junction diode | IS = 5.3e-15 A, N = 2 (1.45 V at 8 mA, 27 C), EG = 1.42 eV (GaAs, -0.16 mV/K at 8 mA) |
 | forward-voltage offset | series source, 0 V nominal (Vf = 1.85 V at 8 mA) |
 
 ## Trim
