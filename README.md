@@ -24,7 +24,7 @@ layouts.
 
 ## Results
 
-The figures below come from `signoff run signoff/laser_driver.toml` in the CI run of this revision (`.ci/run` in a
+The figures below come from `signoff run signoff/laser_driver.toml` in the CI run of commit 8315c55 (`.ci/run` in a
 fresh clone), with the output driver and the modulation DAC taken from their extracted layouts (capacitance only, parallel fingers merged)
 and the other blocks from their schematics: PRBS7 at 10 Gb/s, 200 mVppd at the pins, trim to 4 mA and 6 mA at 27 C
 for each corner, then the run at the corner. The trim rows run both temperature ends and both vddh ends at each corner
@@ -203,8 +203,8 @@ Run the tests, as CI does (netlists from the schematics, the layouts and their m
 `make feedforward` makes the table above, `make pictures` redraws the layout pictures, and `make blocks` runs each
 block's own bench in `benches/blocks/` at tt.
 
-A whole CI run (`.ci/run` in a fresh clone, empty HOME) took 1104 s of wall time on eight cores, against an aim of 30
-minutes. The channel configuration takes about 18 minutes of it.
+A whole CI run (`.ci/run` in a fresh clone, empty HOME) took 1646 s of wall time on eight cores on commit 8315c55,
+against an aim of 30 minutes. The channel configuration takes about 24 minutes of it.
 
 ## Repository
 
