@@ -8,7 +8,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 PYTHON ?= python3
 
-.PHONY: all netlists layouts pictures unit signoff test channel feedforward blocks clean
+.PHONY: all netlists layouts pictures unit signoff test channel feedforward blocks linearity prbs15 datasheet clean
 
 all: netlists layouts
 
@@ -66,6 +66,19 @@ blocks: netlists
 		(cd build/blocks/$$name && PDK=ihp-sg13g2 ngspice -b deck.spice > run.log 2>&1) || { echo "$$name failed"; exit 1; }; \
 		grep -E '^[a-z][a-z_0-9]* = [-0-9]' build/blocks/$$name/run.log | sed "s/^/$$name: /"; \
 	done
+
+# DNL and INL of both DACs at every code and corner, DC. The configuration lies outside signoff/*.toml, so neither
+# CI nor the signoff target runs it
+linearity: netlists layouts
+	$(PYTHON) -m matchtrim.linearity signoff/extra/linearity.toml doc/records/linearity.csv
+
+# the Verilog-A model, fitted at each corner by the model bench, on the whole PRBS15, outside CI
+prbs15: netlists layouts
+	$(PYTHON) -m matchtrim.model --record doc/records/prbs15.csv
+
+# datasheet plots and characteristics table in doc/, from the last sign-off run
+datasheet:
+	$(PYTHON) -m matchtrim.datasheet build/signoff/laser_driver
 
 clean:
 	rm -rf build

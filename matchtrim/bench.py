@@ -1,5 +1,6 @@
 """Command benches of the channel: trim at 27 C, then measure. Run as python3 -m matchtrim.bench NAME from the root."""
 
+import csv
 import os
 import sys
 from pathlib import Path
@@ -34,6 +35,8 @@ GATE = "xdut.xdriver.gate_out"
 BIAS_MIRROR = "@n.xdut.xbias.xm21.nsg13_lv_pmos[ids]"
 STEP_CODES = (38, 42)
 TEMPERATURE_ENDS = (-20.0, 85.0)
+POINT_FIELDS = ("mod", "bias", "temp", "vdd", "vddh", "vf_offset", "amplitude_ma", "mean_ma")
+SAMPLE_STEP = 1e-12
 
 
 def environment(name):
@@ -103,6 +106,7 @@ class Channel:
         self.session = Session(folder / "ngspice.log")
         self.session.command(f"source {deck(root, folder, saves, *corner)}")
         self.runs = 0
+        self.points = []
 
     def run(self, mod, bias, temp, vdd, vddh, vf_offset=0.0, stop=None):
         changes = {f"mod_b{bit}": (mod >> bit) & 1 for bit in range(6)} | {f"bias_b{bit}": (bias >> bit) & 1 for bit in range(6)}
@@ -118,7 +122,17 @@ class Channel:
 
     def trim_eye(self, mod, bias, temp, vdd, vddh, vf_offset=0.0):
         time, current = self.run(mod, bias, temp, vdd, vddh, vf_offset)
-        return eye.eye_centre(time, current, TRIM_BITS, PERIOD, START, SKIP, LATEST)
+        found = eye.eye_centre(time, current, TRIM_BITS, PERIOD, START, SKIP, LATEST)
+        self.points.append((mod, bias, temp, vdd, vddh, vf_offset, found.amplitude * 1e3, found.mean * 1e3))
+        return found
+
+    def write_points(self):
+        """Every trim-pattern eye of this run, for the datasheet's trim plots."""
+        with open(self.folder / "trim_points.csv", "w", newline="") as file:
+            writer = csv.writer(file)
+            writer.writerow(POINT_FIELDS)
+            for point in self.points:
+                writer.writerow([f"{value:.6g}" for value in point])
 
     def trim(self):
         """Codes for 4 mA of modulation and 6 mA of mean current at 27 C and nominal supplies."""
@@ -170,6 +184,14 @@ def _print_codes(mod, bias):
     _print("bias_code", bias)
 
 
+def write_junction(folder, time, current, found, bits):
+    """The PRBS7 part of the junction current on a 1 ps grid, in float32, for the datasheet's eye plot."""
+    grid = np.arange(CHANNEL_START, min(time[-1], CHANNEL_START + len(bits) * PERIOD + LATEST), SAMPLE_STEP)
+    np.savez_compressed(folder / "junction.npz", time=grid.astype(np.float32),
+                        current=np.interp(grid, time, current).astype(np.float32), delay=found.delay,
+                        period=PERIOD, start=CHANNEL_START, skip=SKIP, bits=np.asarray(bits, np.int8))
+
+
 def channel(root, folder):
     bench = Channel(root, folder, stress=True, probes=(GATE, BIAS_NODE, BIAS_MIRROR))
     mod, bias = fixed_codes() or bench.trim()
@@ -180,8 +202,13 @@ def channel(root, folder):
     found = eye.eye_centre(time, current, bits, PERIOD, CHANNEL_START, SKIP, LATEST)
     spread = eye.jitter(time, current, found, bits, PERIOD, CHANNEL_START, SKIP)
     window = time >= CHANNEL_START + SKIP * PERIOD
-    supply = -(np.trapezoid(bench.session.vector("vvdd#branch")[window], time[window]) * vdd
-               + np.trapezoid(bench.session.vector("vvddh#branch")[window], time[window]) * vddh) / (time[window][-1] - time[window][0])
+    average = lambda values: np.trapezoid(values[window], time[window]) / (time[window][-1] - time[window][0])
+
+    # power split: the out share is vddh times the mean junction current, the rest of vddh stays inside
+    power_vdd = -average(bench.session.vector("vvdd#branch")) * vdd
+    power_vddh = -average(bench.session.vector("vvddh#branch")) * vddh
+    power_out = average(current) * vddh
+    supply = power_vdd + power_vddh
     pins = bench.session.vector("inp")[window] - bench.session.vector("inn")[window]
     worst, device, pair = netlist.stress(bench.devices, bench.session.vector)
 
@@ -202,6 +229,9 @@ def channel(root, folder):
     _print("ddj_ps", spread * 1e12)
     _print("lv_stress_v", worst)
     _print("power_mw", supply * 1e3)
+    _print("power_vdd_mw", power_vdd * 1e3)
+    _print("power_out_mw", power_out * 1e3)
+    _print("power_internal_mw", (power_vddh - power_out) * 1e3)
     _print("input_mvpp", (pins.max() - pins.min()) * 1e3)
     _print("dac_mirror_vsd_min_v", vddh - tail.max())
     _print("amplitude_ma", found.amplitude * 1e3)
@@ -217,6 +247,8 @@ def channel(root, folder):
     _print("tail_movement_mv", (tail.max() - tail.min()) * 1e3)
     _print("bias_node_movement_mv", (bias_node.max() - bias_node.min()) * 1e3)
     _print_codes(mod, bias)
+    write_junction(folder, time, current, found, bits)
+    bench.write_points()
 
 
 def trimmed(root, folder):
@@ -233,6 +265,7 @@ def trimmed(root, folder):
     _print("mod_untrimmed_ma", nominal.amplitude * 1e3)
     _print("bias_untrimmed_ma", nominal.mean * 1e3)
     _print_codes(mod, bias)
+    bench.write_points()
 
 
 def flatness(root, folder):
@@ -246,6 +279,7 @@ def flatness(root, folder):
         _print(f"mod_vf{vf * 100:.0f}_ma", amplitudes[-1] * 1e3)
     _print("mod_change_pct", figures.spread_pct(amplitudes[:8]))
     _print("mod_change_2v5_pct", figures.spread_pct(amplitudes))
+    bench.write_points()
 
 
 def supply_order(root, folder):
