@@ -811,3 +811,39 @@ off-switch current at the hot fast points remain the misses described above.
      - swing 0.639 V, gate 91 and 91 ps, single-bit reach 83.3 and 90.8%, main path 38.5 ps, off switch 0.01%, step 3.895 mA
      - miss
      - single-bit reach under 90%
+
+Behavioural model
+=================
+
+The model's structure and its fits were worked out with the model bench's own code on the netlists of the sign-off
+run of commit 8315c55 (extracted output driver and modulation DAC), one corner at a time. The figures of the model
+as built are the README's and the datasheet's.
+
+Front-end structure
+-------------------
+The first model put the front end's limiter ahead of two equal poles and the pre-driver's limiter ahead of one. Each
+block's fit to its own input and output in the step run was within 5% rms, but on PRBS7 at tt the model gave an
+eye-centre amplitude of 3.42 mA against the transistors' 3.90 mA and an eye of 1.93 mA against 3.21 mA. The amplifier
+limits stage after stage, so its edges come late and then steep: half a bit after a lone one the transistors'
+amplifier output stood at 0.24 V of its 0.43 V level, the linear chain at 0.11 V. The model now puts the receiver's
+pole ahead of the limiter and the amplifier's two poles after it, all three with one fitted time constant (26 ps at
+tt), and the pre-driver's limiter ahead of two poles (20 ps). Fitted the same way, the lone bits of the step run land
+within 0.03 V of the transistors' and the PRBS7 amplitude within 2% at every corner.
+
+DAC superposition
+-----------------
+The sum of the bits' currents, each bit alone, was 1.9% above the DAC's current at code 40 and 5.2% above it at code
+63 (tt). The output mirror compresses: its diode's source-gate voltage rises with the current while the tail holds the
+output device about 0.3 V from vddh, so the first step is 15% above the mean LSB and the INL bows to 1.5 LSB near
+mid-code (``make linearity``). The model sums the bits as unit counts and applies the compression
+unit * w / (1 + droop * w^power), fitted on the six bits alone with binary counts, after which each bit's count is
+solved from its own current. On 14 codes from 0 to 63 the fitted curve is within 0.06% at code 40 and 0.31% at code 63
+(tt). A bit with the wrong unit count shows in its own fitted count and not in the curve.
+
+Compliance in the model
+-----------------------
+The model's compliance is a static knee fitted to the out current in the one state against the out voltage. At ss
+(85 C, vddh 3.15 V) that current falls 0.125 mA (1.5%) between 1.6 and 2.3 V, while the flatness run at ss and 85 C
+loses 0.42 mA of eye-centre amplitude over the same range (3.52 to 3.10 mA). Most of the ``flatness`` miss is
+therefore the main path slowing as the cascode nears its knee, which the model does not carry, so flatness is not to
+be read from the model.

@@ -374,3 +374,41 @@ design notes.
        28 and 52 with wider cascodes.
      - The cascode source 45 mV higher lifts the ss code to 27; not met (41, 27 and 52).
      - Row ``mod_code_range``, on the pending list.
+
+Model and records
+-----------------
+
+Building the behavioural model and the long records met three more findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 40 30 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - MR1
+     - medium
+     - Both DACs compress: the first step is 12 to 15% above the mean LSB and the INL bows to 1.0 LSB (bias) and
+       1.5 LSB (modulation) near mid-code at every corner, because the output mirror's diode voltage rises with the
+       current while the output device's drain is held near vddh. A model that sums the bits alone reads code 40 2%
+       high. The DNL stays within 0.15 LSB, so the trim, which measures, is not affected.
+     - The model carries the mirror's compression, fitted on the bits alone at each corner.
+     - ``make linearity`` (record in ``doc/records/linearity.csv``); the model bench's DAC fit, row ``model_agreement``.
+   * - MR2
+     - medium
+     - ss, 85 C, 3.15 V. The out current in the one state falls only 1.5% between out at 1.6 and 2.3 V at DC, but the
+       eye-centre amplitude falls 12%. The compliance loss is mostly dynamic, so a static model cannot predict the
+       flatness row.
+     - The model keeps a static knee, and the datasheet says that flatness is to be taken from the transistors.
+     - The model bench's compliance sweep at ss; row ``flatness``, on the pending list.
+   * - MR3
+     - low
+     - The model's PRBS7 eye is more open than the transistors': at codes 40 and 25 its eye height is 3.52, 2.90 and
+       3.40 mA against 3.21, 2.37 and 3.37 mA (tt, ss, ff), and its jitter 4.2, 5.4 and 2.1 ps against 14.6, 21.9 and
+       2.6 ps. Each stage has one time constant for both edges, and the source of the transistors' larger jitter was
+       not traced. The model matches the amplitude and the mean, which its row judges.
+     - The datasheet gives eye height and jitter from the transistors only and lists the model's beside them.
+     - The model bench prints both eyes at every corner.

@@ -24,28 +24,31 @@ layouts.
 
 ## Results
 
-The figures below come from `signoff run signoff/laser_driver.toml` in the CI run of commit 8315c55 (`.ci/run` in a
-fresh clone), with the output driver and the modulation DAC taken from their extracted layouts (capacitance only, parallel fingers merged)
-and the other blocks from their schematics: PRBS7 at 10 Gb/s, 200 mVppd at the pins, trim to 4 mA and 6 mA at 27 C
-for each corner, then the run at the corner. The trim rows run both temperature ends and both vddh ends at each corner
-with three fixed-seed mismatch samples. signoff labels these figures "schematic"; the cell netlist of every run says
-that output_driver and mod_dac are "extracted by the project". The first cut's figures were schematic throughout.
+The figures below come from `signoff run signoff/laser_driver.toml` on commit d471d4e, with the output driver and
+the modulation DAC taken from their extracted layouts (capacitance only, parallel fingers merged) and the other blocks
+from their schematics: PRBS7 at 10 Gb/s, 200 mVppd at the pins, trim to 4 mA and 6 mA at 27 C for each corner, then
+the run at the corner. The trim rows run both temperature ends and both vddh ends at each corner with three
+fixed-seed mismatch samples. signoff labels these figures "schematic"; the cell netlist of every run says that
+output_driver and mod_dac are "extracted by the project". The first cut's figures were schematic throughout. The model
+column gives the Verilog-A model's figures from the model bench of the same run, on PRBS7 at the fixed codes 40 and
+25 (not trimmed), beside the transistors' at the same codes. The datasheet, `doc/datasheet.rst`, gives every row with
+its minimum, typical and maximum.
 
-| Row | Limit | tt | ss | ff | Status | First cut (tt, ss, ff) |
-|---|---|---|---|---|---|---|
-| function, bit errors | 0 | 0 | 0 | 0 | met | 0, 0, 0 |
-| eye_height, junction current | ≥ 2.8 mA | 3.20 | 2.14 | 3.24 | met at tt and ff | 3.10, 1.76, 2.02 |
-| ddj | ≤ 20 ps | 13.2 | 31.4 | 10.4 | met at tt and ff | 14.6, 38.0, 25.6 |
-| lv_stress, PRBS7 run | ≤ 1.26 V | 1.14 | 1.10 | 1.19 | met | 1.14, 1.08, 1.20 |
-| lv_stress_supply_order | ≤ 1.26 V | 1.18 | 1.13 | 1.23 | met | 1.17, 1.11, 1.23 |
-| power, vdd and vddh | ≤ 130 mW | 127.7 | | | met | 129.8 |
-| mod_trimmed | 3.8 to 4.2 mA | 3.12 to 4.41 | 3.07 to 4.27 | 2.88 to 4.45 | not met | 3.23 to 4.41, 3.19 to 3.94, 2.79 to 4.47 |
-| bias_trimmed | 5.7 to 6.3 mA | 5.81 to 6.14 | 5.76 to 6.13 | 5.80 to 6.08 | met | 5.84 to 6.11, 5.77 to 6.09, 6.06 to 6.21 |
-| mod_untrimmed (reported) | | 3.44 to 4.43 | 3.83 to 4.71 | 2.93 to 4.03 | | |
-| bias_untrimmed (reported) | | 6.32 to 6.68 | 6.22 to 6.61 | 6.46 to 6.79 | | |
-| flatness, 1.6 to 2.3 V, ss at -20, 27, 85 C | ≤ 5% | | 10.6, 11.1, 12.4 | | not met (met in the first cut) | 2.30, 2.05, 4.26 |
-| flatness_2v5 (stretch) | ≤ 5% | | 23.5 to 23.6 | | not met | 4.95 to 12.5 |
-| model_agreement | ≤ 5% | | | | model not built | |
+| Row | Limit | tt | ss | ff | Status | First cut (tt, ss, ff) | Model, codes 40 and 25 (tt, ss, ff) |
+|---|---|---|---|---|---|---|---|
+| function, bit errors | 0 | 0 | 0 | 0 | met | 0, 0, 0 | |
+| eye_height, junction current | ≥ 2.8 mA | 3.20 | 2.14 | 3.24 | met at tt and ff | 3.10, 1.76, 2.02 | 3.52, 2.90, 3.40 (transistors 3.21, 2.37, 3.37) |
+| ddj | ≤ 20 ps | 13.2 | 31.4 | 10.4 | met at tt and ff | 14.6, 38.0, 25.6 | 4.2, 5.4, 2.1 (transistors 14.6, 21.9, 2.6) |
+| lv_stress, PRBS7 run | ≤ 1.26 V | 1.14 | 1.10 | 1.19 | met | 1.14, 1.08, 1.20 | |
+| lv_stress_supply_order | ≤ 1.26 V | 1.18 | 1.13 | 1.23 | met | 1.17, 1.11, 1.23 | |
+| power, vdd and vddh | ≤ 130 mW | 127.7 | | | met | 129.8 | |
+| mod_trimmed | 3.8 to 4.2 mA | 3.12 to 4.41 | 3.07 to 4.27 | 2.88 to 4.45 | not met | 3.23 to 4.41, 3.19 to 3.94, 2.79 to 4.47 | |
+| bias_trimmed | 5.7 to 6.3 mA | 5.81 to 6.14 | 5.76 to 6.13 | 5.80 to 6.08 | met | 5.84 to 6.11, 5.77 to 6.09, 6.06 to 6.21 | |
+| mod_untrimmed (reported) | | 3.44 to 4.43 | 3.83 to 4.71 | 2.93 to 4.03 | | | |
+| bias_untrimmed (reported) | | 6.32 to 6.68 | 6.22 to 6.61 | 6.46 to 6.79 | | | |
+| flatness, 1.6 to 2.3 V, ss at -20, 27, 85 C | ≤ 5% | | 10.6, 11.1, 12.4 | | not met (met in the first cut) | 2.30, 2.05, 4.26 | not modelled: the model's knee is static, see Model |
+| flatness_2v5 (stretch) | ≤ 5% | | 23.5 to 23.6 | | not met | 4.95 to 12.5 | |
+| model_agreement | ≤ 5% | 1.88 | 0.65 | 0.78 | met | | amplitude 3.97, 3.70, 3.85 mA (transistors 3.90, 3.73, 3.88) |
 
 The project's own rows on the channel bench show whether the DAC sets the modulation:
 
@@ -60,8 +63,10 @@ The project's own rows on the channel bench show whether the DAC sets the modula
 The drawn blocks' own configurations judge them alone, extracted: `signoff/output_driver.toml` (steered step into the
 VCSEL load with a 4.0 mA tail, 3.8 to 4.1 mA) and `signoff/mod_dac.toml` (output at code 40, step per code, DNL at
 code 32). The bias DAC, which stays a schematic, has `signoff/bias_dac.toml` of kind models. Each drawn block's
-configuration carries a planted layout fault and the DAC's carries a circuit fault, all caught by LVS; the bias DAC's
-planted circuit fault is caught by its output row.
+configuration carries a planted layout fault, caught by LVS. The DAC's carries two circuit faults: bit 5 halved in the
+schematic alone, caught by LVS, and bit 3 given four units instead of eight in the schematic and the layout alike,
+which LVS passes and the row at code 32 catches (DNL 4.3 LSB); that slip moves the model's bit-3 weight and its
+amplitude at code 40. The bias DAC's planted circuit fault is caught by its output row.
 
 The revised output stage closes the eye and the jitter at tt and ff. It does not close ss, where the gates and the
 front end are too slow for single bits. Since the reference's copies have their drains at the diode's level, both
@@ -70,6 +75,32 @@ with temperature, because the main path slows as it heats and the feed-forward d
 Vf = 2.3 V, which the first cut's wide cascode carrying the bias held, is lost: wide enough cascodes starve the DAC
 mirror at ff. The rows not met stand in `signoff/pending` with their reasons, and `doc/design_notes.rst` records the
 causes and the attempts made.
+
+## Model
+
+`model/laser_driver.va` is a behavioural model of the channel for OpenVAF, continuous-time only, with the pins of
+`laser_driver`. The input is terminated by two resistors to a decoupled centre. The front end is the receiver's pole,
+a tanh limiter and the amplifier's two poles, all with one time constant, and the pre-driver a second limiter and two
+poles, which give the gate difference. The gate difference steers the tail current through a tanh and the main path's
+pole. The modulation and bias DACs sum their bits as unit counts through the output mirror's compression,
+unit * w / (1 + droop * w^power), and the out current is bias, keep-alive and steered tail under a logistic compliance
+knee. The feed-forward adds its capacitance times the rate of the opposite gate (half the gate difference), and the out
+node carries its own capacitance. Every current scales with the current into iref.
+
+The model bench (`python3 -m matchtrim.model`, bench `model` in `signoff/laser_driver.toml`) fits every parameter at
+the corner being judged from block runs on the same netlists as the channel (the output driver and the modulation DAC
+extracted): the DC transfer of the whole channel from a differential current at the pins (termination, both
+limiters, the steering curve and the keep-alive), the out current against the out voltage (the knee), both DACs with
+each bit alone at the levels their outputs hold in the channel, an AC run at out (its capacitance), and a step pattern
+through the channel, in which each block's time constant is fitted from its own input to its own output. It compiles
+the model with `openvaf`, runs model and transistors on the same PRBS7 at codes 40 and 25, and prints both eyes and
+`mod_error_pct`. `make prbs15` runs the model, fitted the same way at each corner, on the whole PRBS15 and writes
+`doc/records/prbs15.csv`. `make linearity` records both DACs' DNL and INL over all 64 codes at each corner on
+transistors in `doc/records/linearity.csv`.
+
+The model matches the eye-centre amplitude within 1.9% and the mean within 1.6% at every corner. Its eye is more
+open and its jitter smaller than the transistors' (table above), and its compliance is a static knee, while most of
+the flatness loss at ss is dynamic, so eye height, jitter and flatness are to be taken from the transistors.
 
 ## Output stage
 
@@ -200,8 +231,9 @@ Run the tests, as CI does (netlists from the schematics, the layouts and their m
 
     make test
 
-`make feedforward` makes the table above, `make pictures` redraws the layout pictures, and `make blocks` runs each
-block's own bench in `benches/blocks/` at tt.
+`make feedforward` makes the table above, `make pictures` redraws the layout pictures, `make blocks` runs each
+block's own bench in `benches/blocks/` at tt, and `make datasheet` redraws the datasheet's plots and table from the
+last sign-off run. `make prbs15` and `make linearity` make the long records, outside CI.
 
 A whole CI run (`.ci/run` in a fresh clone, empty HOME) took 1646 s of wall time on eight cores on commit 8315c55,
 against an aim of 30 minutes. The channel configuration takes about 24 minutes of it.
@@ -214,7 +246,8 @@ against an aim of 30 minutes. The channel configuration takes about 24 minutes o
 | spice/ | laser_driver.spice, the top level with wire-load estimates |
 | layout/ | one KLayout script for each drawn block, and the picture script |
 | benches/ | the VCSEL model, the supply-order deck, the drawn blocks' and the bias DAC's benches, block benches, the feed-forward sweep |
-| matchtrim/ | PRBS source, eye and settled measurements, trim search, finger merging of extracted netlists, raw-file reader, ngspice session, command benches |
-| signoff/ | configurations, the copy of the locked limits, pending |
+| matchtrim/ | PRBS source, eye and settled measurements, trim search, finger merging of extracted netlists, raw-file reader, ngspice session, command benches, the model's fits and bench, the linearity record, the datasheet's plots |
+| model/ | the Verilog-A model |
+| signoff/ | configurations, the copy of the locked limits, pending; extra/ holds the linearity record's configuration, outside CI |
 | tests/ | unit tests, and the planted faults in faults/ |
-| doc/ | design review, design notes, layout pictures |
+| doc/ | datasheet and its plots, design review, design notes, layout pictures, records |
