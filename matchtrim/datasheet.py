@@ -3,6 +3,7 @@
 import csv
 import dataclasses
 import io
+import json
 import math
 import re
 import sys
@@ -27,6 +28,7 @@ LOG_LINE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
 LOG_TEXT = re.compile(r"^worst lv pair: \S+ \S+$")
 CELL_LINE = re.compile(r"^\* (\w+)$")
 EXTRACTED_LINE = re.compile(r"^\* (\w+), extracted by the project$")
+STRETCH_NOTE = re.compile(r"^stretch row (\w+), (missed|met|measured) ")
 IMAGE_LINE = re.compile(r"^\s*\.\. (?:image|figure):: (\S+)\s*$")
 NOMINAL = {"temp": 27.0, "vdd": 1.2, "vddh": 3.3, "vf_offset": 0.0}
 MOD_NOMINAL_BIAS = 25
@@ -226,17 +228,24 @@ def limit_text(spec):
     return "none"
 
 
-def holds(spec, value):
-    if spec.minimum is not None and value < spec.minimum:
-        return False
-    if spec.maximum is not None and value > spec.maximum:
-        return False
-    # a lone maximum is not met by a negative figure
-    return not (spec.minimum is None and spec.maximum is not None and value < 0)
+def read_verdicts(path):
+    """Each row's verdict as signoff gave it in the run's report: met, not met, or reported."""
+    try:
+        spec = json.loads(_need(path).read_text())["checks"]["spec"]
+        items, notes = spec["items"], spec["notes"]
+        verdicts = {item["name"]: {"pass": "met", "fail": "not met"}[item["status"]] for item in items}
+    except (json.JSONDecodeError, KeyError, TypeError) as error:
+        raise DatasheetError(f"{path}: cannot read the spec check's verdicts ({error})") from None
+    for note in notes:
+        if match := STRETCH_NOTE.match(note):
+            verdicts[match.group(1)] = {"missed": "not met (stretch)", "met": "met (stretch)", "measured": "reported"}[match.group(2)]
+    if not verdicts:
+        raise DatasheetError(f"{path} gives no row a verdict")
+    return verdicts
 
 
-def summarise(spec, entries):
-    """Least, typical and greatest value of one row over its corners, conditions and samples, and its status."""
+def summarise(spec, entries, status):
+    """Least, typical and greatest value of one row over its corners, conditions and samples, with its verdict."""
     if not entries:
         raise DatasheetError(f"row {spec.name} has no values")
     for entry in entries:
@@ -252,17 +261,12 @@ def summarise(spec, entries):
         typical_text = f"{_number(typical[0])} to {_number(typical[-1])}"
     else:
         typical_text = ""
-    if spec.minimum is None and spec.maximum is None:
-        status = "reported"
-    else:
-        status = "met" if all(holds(spec, value) for value in values) else "not met"
-        status += " (stretch)" if spec.stretch else ""
     netlist = ", ".join(sorted({entry.netlist for entry in entries}))
     return Line(spec, min(values), typical_text, max(values), status, netlist)
 
 
-def characteristics(specs, entries, pending):
-    """One line a row. A row without values must stand in the pending list."""
+def characteristics(specs, entries, pending, verdicts):
+    """One line a row, with signoff's verdict. A row without values must stand in the pending list."""
     known = {spec.name for spec in specs}
     unknown = sorted({entry.row for entry in entries} - known)
     if unknown:
@@ -271,7 +275,9 @@ def characteristics(specs, entries, pending):
     for spec in specs:
         mine = [entry for entry in entries if entry.row == spec.name]
         if mine:
-            lines.append(summarise(spec, mine))
+            if spec.name not in verdicts:
+                raise DatasheetError(f"the run's report gives row {spec.name} no verdict")
+            lines.append(summarise(spec, mine, verdicts[spec.name]))
         elif spec.name in pending:
             lines.append(Line(spec, None, "", None, "not measured", ""))
         else:
@@ -556,7 +562,7 @@ def build(run, config=CONFIG, doc=DOC, pending=PENDING):
     _need(doc / "datasheet.rst")
     entries = read_values(run / "spec/values.csv")
     specs = read_specs(config)
-    lines = characteristics(specs, entries, read_pending(pending, config.stem))
+    lines = characteristics(specs, entries, read_pending(pending, config.stem), read_verdicts(run / "report.json"))
     netlists = read_netlists(run, entries, specs)
     plotted = {netlists.get(bench) for bench in ("channel", "trim", "flatness")}
     if len(plotted) != 1 or None in plotted:

@@ -1,3 +1,5 @@
+import json
+
 import numpy as np
 import pytest
 
@@ -43,13 +45,17 @@ def project(tmp_path):
     (tmp_path / "chip.toml").write_text(f'include = "{tmp_path / "chip.limits.toml"}"\n')
     (tmp_path / "values.csv").write_text(VALUES)
     (tmp_path / "pending").write_text("# open rows\nchip:spec:model_agreement  model not built\n")
+    (tmp_path / "report.json").write_text(json.dumps({"checks": {"spec": {"items": [
+        {"name": "eye_height", "status": "fail"}, {"name": "mod_trimmed", "status": "pass"}],
+        "notes": ["stretch row ddj_stretch, missed on the schematic: 31.4 ps (at most 12) at ss"]}}}))
     return tmp_path
 
 
 def lines(project):
     specs = datasheet.read_specs(project / "chip.toml")
     pending = datasheet.read_pending(project / "pending", "chip")
-    return datasheet.characteristics(specs, datasheet.read_values(project / "values.csv"), pending)
+    verdicts = datasheet.read_verdicts(project / "report.json")
+    return datasheet.characteristics(specs, datasheet.read_values(project / "values.csv"), pending, verdicts)
 
 
 def test_known_values_give_the_known_table(project):
@@ -77,20 +83,33 @@ def test_least_and_greatest_in_any_order(order):
     spec = datasheet.Spec("ddj", "channel", "ddj_ps", "ps", "jitter", maximum=20)
     given = [("tt", 13.2), ("ss", 31.4), ("ff", 10.4)]
     line = datasheet.summarise(spec, [datasheet.Entry("ddj", *given[index][:1], given[index][1], "ps", "schematic")
-                                      for index in order])
+                                      for index in order], "not met")
     assert (line.minimum, line.typical, line.maximum, line.status) == (10.4, "13.2", 31.4, "not met")
 
 
-def test_a_lone_maximum_is_not_met_by_a_negative_figure():
-    spec = datasheet.Spec("flatness", "flatness", "mod_change_pct", "%", "flatness", maximum=5)
-    entries = [datasheet.Entry("flatness", "ss temp=27", value, "%", "schematic") for value in (2.0, -1.0)]
-    assert datasheet.summarise(spec, entries).status == "not met"
+def test_verdicts_come_from_the_report(project):
+    verdicts = datasheet.read_verdicts(project / "report.json")
+    assert verdicts == {"eye_height": "not met", "mod_trimmed": "met", "ddj_stretch": "not met (stretch)"}
+
+
+@pytest.mark.parametrize("text", ["", "{}", '{"checks": {"spec": {"items": [{"name": "ddj", "status": "maybe"}], "notes": []}}}'])
+def test_a_missing_or_garbled_report_fails(project, text):
+    (project / "report.json").write_text(text)
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_verdicts(project / "report.json")
+
+
+def test_a_row_without_a_verdict_fails(project):
+    (project / "report.json").write_text(json.dumps({"checks": {"spec": {"items": [
+        {"name": "eye_height", "status": "fail"}], "notes": []}}}))
+    with pytest.raises(datasheet.DatasheetError, match="mod_trimmed"):
+        lines(project)
 
 
 def test_a_unit_that_differs_from_the_limit_fails():
     spec = datasheet.Spec("power", "channel", "power_mw", "mW", "power", maximum=130)
     with pytest.raises(datasheet.DatasheetError):
-        datasheet.summarise(spec, [datasheet.Entry("power", "tt", 0.128, "W", "schematic")])
+        datasheet.summarise(spec, [datasheet.Entry("power", "tt", 0.128, "W", "schematic")], "met")
 
 
 def test_a_row_without_values_must_be_pending(project):
