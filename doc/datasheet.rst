@@ -186,10 +186,11 @@ open-circuit, AC-coupled through 100 nF.
 Trim procedure
 ==============
 
-The IP holds no trim logic. The host drives both codes as static levels. They are chosen once for the die's process
-corner by a procedure run on the channel's simulation at 27 C, with vdd at 1.2 V, vddh at 3.3 V and the VCSEL at its
-nominal forward voltage, and are then held at every temperature and supply. The procedure runs in one ngspice session,
-so that it sees one mismatch draw:
+The IP holds no trim logic. The host drives both codes as static levels and chooses them once, at 27 C with vdd at
+1.2 V and vddh at 3.3 V, by measuring the die's own modulation amplitude and mean current (for example from the
+optical power at the receiver) while it sends the trim pattern. The codes are then held at every temperature and
+supply. Because the trim sees the die, it removes the die's mismatch as well as its process corner. The testbenches
+run the same procedure on the simulated channel, in one ngspice session so that it sees one mismatch draw:
 
 1. With the bias code at 25, the trim pattern is sent. It is 32 bits with runs of one to five bits and equal numbers
    of ones and zeros, after eight bits of 1010.

@@ -217,9 +217,9 @@ eye centre of a bit is the sampling phase, common to all bits, at which the vert
 
 ## Use
 
-The project needs ngspice 45, xschem, KLayout with the kit's PCells, Magic and Netgen (for signoff's extraction and
-LVS), Python 3 with numpy and pytest, the IHP SG13G2 kit under `PDK_ROOT`, and `signoff`, the project's sign-off
-command. Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. Until then the open items stand in
+The project needs ngspice 45, OpenVAF (for the model bench), xschem, KLayout with the kit's PCells, Magic and Netgen
+(for signoff's extraction and LVS), Python 3 with numpy, pytest and matplotlib (for the datasheet's plots), the IHP
+SG13G2 kit under `PDK_ROOT`, and `signoff`, the project's sign-off command. Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. Until then the open items stand in
 `signoff/pending`, and a run ends in SIGNOFF OPEN.
 
 Run the channel at tt on the extracted layouts and print its figures:
