@@ -843,7 +843,7 @@ solved from its own current. On 14 codes from 0 to 63 the fitted curve is within
 Compliance in the model
 -----------------------
 The model's compliance is a static knee fitted to the out current in the one state against the out voltage. At ss
-(85 C, vddh 3.15 V) that current falls 0.125 mA (1.5%) between 1.6 and 2.3 V, while the flatness run at ss and 85 C
+(85 C, vddh 3.15 V) that current falls 0.125 mA (1.5%) between 1.6 and 2.3 V, while the sign-off run's flatness bench at ss and 85 C
 loses 0.42 mA of eye-centre amplitude over the same range (3.52 to 3.10 mA). Most of the ``flatness`` miss is
 therefore the main path slowing as the cascode nears its knee, which the model does not carry, so flatness is not to
 be read from the model.

@@ -54,10 +54,16 @@ def lv_devices(root):
     return netlist.devices(*netlist.parse(*texts))
 
 
+def source_lines(bits):
+    """The data source: 50 ohm a side, 400 mVppd open circuit, board capacitors."""
+    stream = prbs.pwl(bits, PERIOD, EDGE, -0.1, 0.1, start=START, rest=0.0)
+    inverse = [(time, -value) for time, value in stream]
+    return [f"vinp inp_drive 0 pwl({prbs.pwl_text(stream)})", f"vinn inn_drive 0 pwl({prbs.pwl_text(inverse)})",
+            "rinp inp_drive inp_board 50", "rinn inn_drive inn_board 50", "cinp inp_board inp 100n", "cinn inn_board inn 100n"]
+
+
 def deck(root, folder, saves, corner_vdd, corner_vddh):
     bits = lambda: [f".param mod_b{bit}=0 bias_b{bit}=0" for bit in range(6)]
-    stream = prbs.pwl(CHANNEL_BITS, PERIOD, EDGE, -0.1, 0.1, start=START, rest=0.0)
-    inverse = [(time, -value) for time, value in stream]
     codes = []
     for group in ("mod", "bias"):
         for bit in range(6):
@@ -78,12 +84,7 @@ def deck(root, folder, saves, corner_vdd, corner_vddh):
         "riref iref 0 10meg",
         *codes,
         "* 50 ohm a side, 400 mVppd open circuit, board capacitors",
-        f"vinp inp_drive 0 pwl({prbs.pwl_text(stream)})",
-        f"vinn inn_drive 0 pwl({prbs.pwl_text(inverse)})",
-        "rinp inp_drive inp_board 50",
-        "rinn inn_drive inn_board 50",
-        "cinp inp_board inp 100n",
-        "cinn inn_board inn 100n",
+        *source_lines(CHANNEL_BITS),
         DUT,
         "xvcsel out 0 vcsel vf_offset={vf_offset}",
         ".save " + " ".join(sorted(saves)),

@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from . import eye, figures, fit, prbs, raw
-from .bench import EDGE, LATEST, PERIOD, PREAMBLE, SKIP, START, environment
+from .bench import DUT, LATEST, PERIOD, PREAMBLE, SKIP, START, environment, source_lines
 from .session import FATAL
 
 MOD_CODE, BIAS_CODE = 40, 25
@@ -51,39 +51,27 @@ class Corner:
 
     def simulate(self, name, lines, osdi=None):
         """Runs a deck in batch and gives its raw file's vectors; any ngspice error is fatal."""
-        deck = self.folder / f"{name}.spice"
         control = [".control", f"pre_osdi {osdi}", ".endc"] if osdi else []
-        deck.write_text("\n".join(lines + control + [".end"]) + "\n")
-        rawfile, log = self.folder / f"{name}.raw", self.folder / f"{name}.log"
+        rawfile = self.folder / f"{name}.raw"
         rawfile.unlink(missing_ok=True)
-        done = subprocess.run(["ngspice", "-b", deck.name, "-r", rawfile.name], cwd=self.folder, capture_output=True, text=True)
-        log.write_text(done.stdout + done.stderr)
-        errors = [line for line in (done.stdout + done.stderr).splitlines() if FATAL.search(line)]
-        if done.returncode or errors or not rawfile.exists():
-            raise SystemExit(f"{name}: ngspice failed ({done.returncode}): " + "; ".join(errors[:3]))
+        self._batch(name, lines + control, ["-r", rawfile.name])
+        if not rawfile.exists():
+            raise SystemExit(f"{name}: ngspice wrote no raw file")
         return raw.read(rawfile)
 
     def logged(self, name, lines):
         """Runs a deck with a .control block in batch and gives its log's lines."""
+        return self._batch(name, lines, [])
+
+    def _batch(self, name, lines, options):
         deck = self.folder / f"{name}.spice"
         deck.write_text("\n".join(lines + [".end"]) + "\n")
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, capture_output=True, text=True)
+        done = subprocess.run(["ngspice", "-b", deck.name, *options], cwd=self.folder, capture_output=True, text=True)
         (self.folder / f"{name}.log").write_text(done.stdout + done.stderr)
         errors = [line for line in (done.stdout + done.stderr).splitlines() if FATAL.search(line)]
         if done.returncode or errors:
             raise SystemExit(f"{name}: ngspice failed ({done.returncode}): " + "; ".join(errors[:3]))
         return done.stdout.splitlines()
-
-
-def source_lines(bits):
-    """The channel bench's source: 50 ohm a side, 400 mVppd open circuit, board capacitors."""
-    stream = prbs.pwl(bits, PERIOD, EDGE, -0.1, 0.1, start=START, rest=0.0)
-    inverse = [(time, -value) for time, value in stream]
-    return [f"vinp inp_drive 0 pwl({prbs.pwl_text(stream)})", f"vinn inn_drive 0 pwl({prbs.pwl_text(inverse)})",
-            "rinp inp_drive inp_board 50", "rinn inn_drive inn_board 50", "cinp inp_board inp 100n", "cinn inn_board inn 100n"]
-
-
-DUT = f"xdut {PINS} 0 laser_driver"
 
 
 def transfer(corner):

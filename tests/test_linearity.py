@@ -105,19 +105,14 @@ def test_non_finite_or_falling_output_is_an_error():
         linearity.linearity({code: -current for code, current in ideal().items()})
 
 
-def test_failed_simulation_gives_a_failed_row(tmp_path, monkeypatch):
+@pytest.mark.parametrize("code, said, dac, corner, reason", [
+    (1, "mod_dac ss: ngspice: Error: timestep too small\n", "mod_dac", "ss", "timestep too small"),
+    (0, "", "bias_dac", "ff", "no run log"),
+])
+def test_a_failed_or_missing_run_gives_a_failed_row(tmp_path, monkeypatch, code, said, dac, corner, reason):
     class Done:
-        returncode, stdout, stderr = 1, "mod_dac ss: ngspice: Error: timestep too small\n", ""
+        returncode, stdout, stderr = code, said, ""
 
     monkeypatch.setattr(linearity.subprocess, "run", lambda *args, **kwargs: Done)
-    row = linearity.simulate("config.toml", "mod_dac", "ss", tmp_path)
-    assert row["status"] == "failed" and "timestep too small" in row["reason"]
-
-
-def test_missing_run_log_gives_a_failed_row(tmp_path, monkeypatch):
-    class Done:
-        returncode, stdout, stderr = 0, "", ""
-
-    monkeypatch.setattr(linearity.subprocess, "run", lambda *args, **kwargs: Done)
-    row = linearity.simulate("config.toml", "bias_dac", "ff", tmp_path)
-    assert row["status"] == "failed" and "no run log" in row["reason"]
+    row = linearity.simulate("config.toml", dac, corner, tmp_path)
+    assert row["status"] == "failed" and reason in row["reason"]
