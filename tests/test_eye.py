@@ -23,6 +23,21 @@ def waveform(bits, latency=150e-12, zero=4e-3, one=8e-3, shifts=None):
     return np.array(times), np.array(values)
 
 
+def shaped(bits, rise, fall, latency=150e-12, zero=4e-3, one=8e-3, tilt=0.0, step=0.5e-12):
+    """Linear edges of their own length on a fine grid, with a tilt that lifts ones and lowers zeros across each bit."""
+    time = np.arange(0.0, START + latency + (len(bits) + 10) * PERIOD, step)
+    position = (time - START - latency) / PERIOD
+    index = np.floor(position).astype(int)
+    fraction = position - index
+    levels = np.array([zero] + [one if bit else zero for bit in bits])
+    now = levels[np.clip(index + 1, 0, len(bits))]
+    before = levels[np.clip(index, 0, len(bits))]
+    length = np.where(now > before, rise, fall)
+    current = before + (now - before) * np.clip(fraction * PERIOD / length, 0, 1)
+    inside = (index >= 0) & (index < len(bits))
+    return time, current + np.where(inside, tilt * fraction * np.sign(now - (zero + one) / 2), 0.0)
+
+
 def test_levels_of_a_clean_eye():
     time, current = waveform(BITS)
     found = eye.eye_centre(time, current, BITS, PERIOD, START)
@@ -99,3 +114,59 @@ def test_garbled_input_fails(garble):
         time = time * 0.5
     with pytest.raises(ValueError):
         eye.eye_centre(time, current, BITS, PERIOD, START)
+
+
+@pytest.mark.parametrize("tilt", [0.0, 20e-6])
+def test_flat_top_is_sampled_midway_between_the_crossings(tilt):
+    time, current = shaped(BITS, 5e-12, 5e-12, tilt=tilt)
+    found = eye.eye_centre(time, current, BITS, PERIOD, START)
+    # mid level crossed 2.5 ps into each edge
+    assert found.delay == pytest.approx(150e-12 + 2.5e-12 + PERIOD / 2, abs=0.5e-12)
+    assert found.errors == 0 and found.amplitude == pytest.approx(4e-3, rel=0.01)
+    if tilt:
+        # the tilt opens the eye most at the end of the top, where the largest eye would have sampled
+        judged = np.asarray(BITS[8:])
+        sampling = START + np.arange(8, len(BITS)) * PERIOD
+        heights = []
+        for delay in (found.delay, 245e-12):
+            sampled = np.interp(sampling + delay, time, current)
+            heights.append(sampled[judged == 1].min() - sampled[judged == 0].max())
+        assert heights[1] > heights[0]
+
+
+@pytest.mark.parametrize("latency", [150e-12, 385e-12])
+def test_slow_fall_moves_the_centre_by_half_the_difference(latency):
+    # 20 ps rise and 60 ps fall cross the mid level 10 and 30 ps into their bit, and 385 ps puts those either side
+    # of a bit boundary
+    time, current = shaped(BITS, 20e-12, 60e-12, latency=latency)
+    found = eye.eye_centre(time, current, BITS, PERIOD, START)
+    assert found.delay == pytest.approx(latency + 20e-12 + PERIOD / 2, abs=1e-12)
+    assert found.one == pytest.approx(8e-3, rel=1e-3) and found.zero == pytest.approx(4e-3, rel=1e-3)
+    assert found.height == pytest.approx(4e-3, rel=1e-3) and found.errors == 0
+
+
+@pytest.mark.parametrize("shape", ["constant", "rising", "falling"])
+def test_missing_crossings_fail(shape):
+    time = np.linspace(0, 20e-9, 4001)
+    step = (time > START + 60 * PERIOD).astype(float)
+    current = {"constant": np.full_like(time, 6e-3), "rising": 4e-3 + 4e-3 * step, "falling": 8e-3 - 4e-3 * step}[shape]
+    with pytest.raises(ValueError, match="crossings"):
+        eye.eye_centre(time, current, BITS, PERIOD, START)
+
+
+def test_crossings_spread_past_half_a_bit_still_give_the_centre():
+    # edges moved by up to +-45 ps about a 150 ps latency: some crossings sit nearer the next sampling point than
+    # their own edge, which a linear mean of offsets wraps round and a mean on the period's circle does not
+    generator = np.random.default_rng(7)
+    times, values, level = [0.0], [4e-3], 4e-3
+    for index, bit in enumerate(BITS):
+        value = 8e-3 if bit else 4e-3
+        if value != level:
+            edge = START + 150e-12 + index * PERIOD + generator.uniform(-45e-12, 45e-12)
+            times += [edge, edge + EDGE]
+            values += [level, value]
+            level = value
+    times.append(START + 150e-12 + (len(BITS) + 10) * PERIOD)
+    values.append(level)
+    found = eye.eye_centre(np.array(times), np.array(values), BITS, PERIOD, START)
+    assert found.delay == pytest.approx(150e-12 + EDGE / 2 + PERIOD / 2, abs=8e-12)

@@ -47,7 +47,7 @@ def test_first_order_current_settles_to_its_levels():
     figure = settled.settled(time, current, BITS, PERIOD, START, found.delay)
     assert figure.amplitude == pytest.approx(4e-3, rel=0.005)
     assert figure.one == pytest.approx(8e-3, rel=0.005) and figure.zero == pytest.approx(4e-3, rel=0.005)
-    # single bits are about 96% settled at the eye centre, so the eye's figure reads low
+    # single bits are about 90% settled at the eye centre, so the eye's figure reads low
     assert found.amplitude < 0.98 * figure.amplitude
     assert settled.share_pct(found.amplitude, figure.amplitude) < -2
 
