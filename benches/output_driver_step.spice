@@ -22,7 +22,7 @@ vdatn sn cm pwl(0 0.2 982.5p 0.2 1017.5p -0.2 1982.5p -0.2 2017.5p 0.2 2982.5p 0
 rdp sp dp 50
 rdn sn dn 50
 
-xdrv dp dn out itail ibias nbias ib_vcn ib_vcp ib_keep vddh 0 output_driver
+xdrv dp dn out itail ibias nbias ib_vcn ib_vcp ib_keep vddh vdd 0 output_driver
 xvcsel out 0 vcsel vf_offset=0
 
 .control

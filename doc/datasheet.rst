@@ -44,10 +44,10 @@ Block diagram
      - two lv NMOS CML stages with rppd loads, driving the pre-driver pair
      - 2.5 mA and 6.7 mA
    * - output_driver
-     - vddh
-     - level-shifted pre-driver, lv PMOS switches, hv steering cascodes with lv PMOS keep-alives, bias cascode,
-       0.6 pF feed-forward, cascode bias
-     - 20 mA pre-driver, 1.7 mA a keep-alive
+     - vddh, vdd
+     - pre-driver with a swing loop and an off-level regulator, lv PMOS switches, hv steering cascodes with lv PMOS
+       keep-alives, bias cascode, 0.8 pF feed-forward, cascode bias
+     - 20 mA pre-driver, 1.9 mA a keep-alive
    * - mod_dac
      - vdd, vddh
      - 63 lv NMOS units of 12.5 uA in common centroid, hv NMOS cascode, lv PMOS output mirror
@@ -91,7 +91,7 @@ Pins
    * - bias[5:0]
      - input
      - vdd
-     - bias code, static CMOS levels, 100 uA a step on top of 1.7 mA
+     - bias code, static CMOS levels, 100 uA a step on top of 1.9 mA
    * - vdd
      - supply
      -
@@ -206,8 +206,7 @@ A target that the code range cannot reach is an error that names the corner and 
 never reported as the end code. A trim costs six to eight runs of the whole channel. The trimmed mod code should land
 between 28 and 52, which keeps a margin for the VCSEL's spread.
 
-The codes found in signoff run signoff/laser_driver.toml on commit d471d4e (output driver and modulation DAC
-extracted, the other blocks schematic) are:
+The codes found in the sign-off run (output driver and modulation DAC extracted, the other blocks schematic) are:
 
 .. list-table::
    :header-rows: 1
@@ -218,23 +217,23 @@ extracted, the other blocks schematic) are:
      - Mismatch samples, mod
      - Mismatch samples, bias
    * - tt
-     - 41, 21
-     - 39 to 41
-     - 20 to 22
+     - 31, 22
+     - 29 to 31
+     - 21 to 24
    * - ss
-     - 27, 28
-     - 25 to 26
-     - 26 to 28
+     - 27, 25
+     - 22 to 26
+     - 25 to 29
    * - ff
-     - 52, 15
-     - 49 to 51
-     - 14 to 16
+     - 44, 16
+     - 40 to 50
+     - 15 to 18
 
 Electrical characteristics
 ==========================
 
-The table comes from signoff run signoff/laser_driver.toml on commit d471d4e, which every figure in this document
-names as "the sign-off run". The channel runs PRBS7 at 10 Gb/s from 200 mVppd at the
+The table comes from signoff run signoff/laser_driver.toml on the working tree of the commit "Gate drive with a swing
+loop and an off-level regulator", which every figure in this document names as "the sign-off run". The channel runs PRBS7 at 10 Gb/s from 200 mVppd at the
 pins with the codes trimmed at 27 C for the corner, then measures at the corner. The trim rows run both temperature
 ends and both vddh ends at each corner with three fixed-seed mismatch samples, and take the value farthest from the
 target over Vf of 1.6, 1.85 and 2.3 V. The flatness rows sweep the forward voltage at ss and 3.15 V at -20, 27 and
@@ -256,8 +255,8 @@ Eye
    bits. Signoff run signoff/laser_driver.toml, channel bench, output driver and modulation DAC extracted, the other
    blocks schematic.
 
-The eye is open at tt and ff (3.20 and 3.24 mA against 2.8 mA). At ss the gates and the front end are too slow for
-single bits, and the eye height is 2.14 mA with 31.4 ps of data-dependent jitter.
+The eye is open to 2.8 mA at ff only (2.97 mA). At tt and ss it is 2.68 and 2.32 mA with 23.9 and 27.3 ps of
+data-dependent jitter, because the front end's slow edges leave the gates crossing where both switches are weak.
 
 Modulation and bias
 -------------------
@@ -275,8 +274,8 @@ Modulation and bias
    and mismatch sample, with the ±5% band shaded. Signoff run signoff/laser_driver.toml, trim bench, output driver
    and modulation DAC extracted, the other blocks schematic.
 
-The bias after trim holds 5.76 to 6.14 mA. The modulation after trim moves with temperature, because the main path
-slows as it heats and the feed-forward does not, and spans 2.88 to 4.45 mA.
+The bias after trim holds 5.70 to 6.16 mA. The modulation after trim moves with temperature, because the front end
+does not switch the pre-driver fully when hot and the settled amplitude drifts, and spans 3.00 to 4.45 mA.
 
 Forward voltage
 ---------------
@@ -288,7 +287,7 @@ Forward voltage
    extracted, the other blocks schematic.
 
 The amplitude falls as the forward voltage rises, because the 250 um out cascode nears the edge of saturation at ss.
-Over 1.6 to 2.3 V it moves 10.6 to 12.4%. At DC the out current in the one state falls only 1.5% over the same range
+Over 1.6 to 2.3 V it moves 9.5 to 11.6%. At DC the out current in the one state falls only 1.5% over the same range
 at ss and 85 C (compliance sweep of the model bench in the sign-off run), so most of the loss is the main path slowing
 near the knee rather than lost current.
 
@@ -312,17 +311,17 @@ blocks schematic).
    * - Part
      - Power at tt (mW)
    * - vdd domain
-     - 17.4
+     - 17.6
    * - vddh, current through out
-     - 20.4
-   * - vddh, the rest (pre-driver, DACs, reference side, keep-alives, dummy load)
-     - 89.9
+     - 20.1
+   * - vddh, the rest (pre-driver and its loops, DACs, reference side, keep-alives, dummy load)
+     - 83.8
    * - total
-     - 127.7
+     - 121.4
 
 The out share is vddh times the mean junction current over the PRBS7 run. The VCSEL with its series resistance
 dissipates about half of it, and the output stage's cascodes the rest. The row is judged at tt alone. In the sign-off
-run the channel draws 111.7 mW at ss and 141.0 mW at ff.
+run the channel draws 112.3 mW at ss and 132.1 mW at ff.
 
 Layout
 ======
@@ -436,11 +435,12 @@ transistors then run the same PRBS7 at codes 40 and 25.
      - 5.4 / 21.9
      - 2.1 / 2.6
 
-The model meets its row at every corner, and its mean is within 1.6%. Its eye is more open and its jitter smaller than
+The model meets its row at every corner (4.3% at ff the largest), and its mean is within 1.4%. Its eye is more open and its jitter smaller than
 the transistors', and its compliance knee is static while most of the flatness loss at ss is dynamic, so eye height,
 jitter and flatness are to be taken from the transistors. On the whole PRBS15 the model, fitted the same way at each
 corner, gives an eye height of 3.52, 2.90 and 3.40 mA, 4.2, 5.4 and 2.2 ps of jitter and an amplitude of 3.97, 3.70
-and 3.85 mA with no bit errors (tt, ss, ff, ``make prbs15``, ``doc/records/prbs15.csv``).
+and 3.85 mA with no bit errors (tt, ss, ff, ``make prbs15``, ``doc/records/prbs15.csv``). That record was made on the
+previous gate drive (commit d471d4e) and has not been made again.
 
 Both DACs compress a little at the top of their range, because the output mirror's diode voltage rises with the
 current while the output device's drain is held near vddh. The first step is 12 to 15% above the mean LSB, the INL
@@ -464,39 +464,41 @@ best over the row's corners and conditions.
      - Cause
    * - ``eye_height``
      - at least 2.8 mA
-     - 2.14 mA at ss, 3.20 at tt, 3.24 at ff
-     - The gates and the front end are too slow for single bits at ss, and the feed-forward over-drives.
+     - 2.32 mA at ss, 2.68 at tt, 2.97 at ff
+     - The front end's slow edges leave the gates crossing where both switches are weak.
    * - ``ddj``
      - at most 20 ps
-     - 31.4 ps at ss, 13.2 at tt, 10.4 at ff
+     - 27.3 ps at ss, 23.9 at tt, 17.6 at ff
      - As the eye height.
    * - ``mod_trimmed``
      - 3.8 to 4.2 mA
-     - 2.88 to 4.45 mA, 36 of 36 runs outside
-     - After a trim at 27 C the eye-centre amplitude over the settled one falls between -20 and 85 C, two thirds of
-       it in the pre-driver.
+     - 3.00 to 4.45 mA, 31 of 36 runs outside
+     - After a trim at 27 C the eye-centre amplitude over the settled one falls between -20 and 85 C, and the settled
+       amplitude drifts, because the front end does not switch the pre-driver fully when hot.
    * - ``flatness``
      - at most 5%
-     - 12.4, 11.1 and 10.6% at ss (85, 27 and -20 C)
+     - 11.6, 10.2 and 9.5% at ss (85, 27 and -20 C)
      - The out cascode needs 0.54 V at ss and 85 C. Wider cascodes met the row but ran the trim out of code at ff.
    * - ``mod_code_range``
      - 28 to 52
-     - 27 at ss, 41 at tt, 52 at ff
+     - 27 at ss, 31 at tt, 44 at ff
      - The feed-forward's share of the eye follows the rppd and MIM corners.
    * - ``edge_share``
      - -5 to 5%
-     - 29.2% at ss and -20 C, -20.1% at ff and 85 C, -9.1 to 4.2% at tt
+     - 58.3% at ss and -20 C, -18.3% at ff and 85 C, 2.7 to 27.1% at tt
      - The feed-forward's charge follows the passive corners, and the main path's speed follows temperature.
    * - ``step_per_code``
      - 90 to 110 uA
-     - 64.8 uA at tt, 67.6 at ss, 72.7 at ff
-     - The DAC alone gives 98 to 101 uA. The rest is lost to the tail's compression and the settling of long runs.
+     - 77.3 uA at tt, 66.3 at ss, 82.7 at ff
+     - The DAC alone gives 98 to 101 uA. The rest is lost to the keep-alive's change and the tail's compression.
    * - ``swing_temperature``
      - at most 3%
-     - 23.1% at ff, 14.8 at tt, 10.6 at ss
-     - The off side of the pre-driver pair conducts at 85 C, and the front end does not steer the pair fully.
+     - 20.7% at ff, 14.0 at tt, 15.8 at ss
+     - The front end does not steer the pre-driver's tail fully when hot; the swing loop holds the settled swing
+       within 1.3 to 3.0% at tt and ss in the output driver's gate bench.
 
-The stretch rows ``ddj_stretch`` (31.4 ps at ss against 12 ps, met at ff with 10.4 ps) and ``flatness_2v5``
-(23.5 to 23.6% against 5%) are missed too and gate nothing. The causes and the attempts made are recorded in the design
-notes, in the sections Compliance at the top of the forward-voltage range, Eye-centre amplitude over temperature, by
-block, and Code range across corners.
+The stretch rows ``ddj_stretch`` (27.3 ps at ss against 12 ps) and ``flatness_2v5`` (21.0 to 22.4% against 5%) are
+missed too and gate nothing. The project's rows ``eye_step_per_code`` and ``amplifier_limits`` and six rows of the output
+driver's own configuration are missed as well (README, Results). The causes and the attempts made are recorded in the
+design notes, in the sections Compliance at the top of the forward-voltage range, Code range across corners and Gate
+drive.

@@ -847,3 +847,140 @@ The model's compliance is a static knee fitted to the out current in the one sta
 loses 0.42 mA of eye-centre amplitude over the same range (3.52 to 3.10 mA). Most of the ``flatness`` miss is
 therefore the main path slowing as the cascode nears its knee, which the model does not carry, so flatness is not to
 be read from the model.
+
+Gate drive
+==========
+
+Unless an entry says otherwise, the figures below are from the schematic, run by hand on scratch copies of the
+netlists: the output driver's gate bench (``benches/output_driver_gates.spice`` or an earlier copy of it, ideal bias
+currents and a 4.0 or 5.2 mA tail, inputs at the amplifier's levels through 50 ohm with 35 ps edges), and the channel
+deck that ``signoff sim signoff/laser_driver.toml channel`` writes, run at mod code 40 and bias code 25 over the PRBS7
+part alone. The figures of the built design are the README's.
+
+Swing loop and its replica
+--------------------------
+The pre-driver's tail is set by a loop that holds the load drop of a replica half at 1/50 (pair, cascode and a load
+50 times the real one) to the drop of 60 uA from nbias in an rppd, so the swing follows rppd and nothing else. Its
+first form drove the replica pair from the amplifier's outputs, as the real pair is driven. The channel's inputs are
+AC-coupled and rest at zero difference, so at the operating point both replica inputs sat at the common mode, the
+replica's tail was in triode and the loop raised the tail gate to make up for it. When the data started the real tail
+left triode and carried 15 to 20% more than intended for the rest of the run, because the loop settles in
+microseconds. At ss and -20 C the on switch then saw 1.31 V from gate to well. The replica pair's gates now sit at a
+copy of the amplifier's high level, vdd less the drop of 100 uA from nbias in 580 ohm, with a 15 kohm bleeder that
+keeps them 40 mV under vdd when iref is absent (without it the supply-order run at ff read 1.2594 V, a gate resting
+at vdd). The peak gate-to-well voltage at ss and -20 C is 1.21 V.
+
+The swing reference current first came from a 2 um copy of the nbias diode, whose current rose 4.6% from -20 to
+85 C at ss and moved the swing with it (0.612 and 0.649 V). One finger of the diode's own width holds it within 0.2%,
+and the settled swing then moves 1% (0.794 and 0.802 V, same bench). With 1 pF on the amplifier's output the loop
+overshot 16% after a 10% step of its reference at ff; 4 pF leaves no overshoot at tt, ss and ff
+(``benches/output_driver_loops.spice``).
+
+Off-level regulator
+-------------------
+load_top, the top of the pre-driver loads, is held by an hv PMOS pass device and an amplifier on a diode-connected
+lv PMOS replica of the switch on the tail node, biased at 0.4 uA in 60 um. A 300 um pass device saturated at 16 mA at
+ss and 85 C (its source-gate voltage reached 2.0 V with load_top 165 mV under the reference), so it is 800 um. A
+100 kohm pull-down on the pass gate, meant to turn the pass device on without bias, drew 19 uA against the
+amplifier's 20 uA a side and left load_top 80 to 120 mV above its reference. Without any pull-down the supply-order
+run at ss found load_top collapsing to 1.89 V as vdd came up, because the pre-driver drew current before the
+amplifier's tail ran, and the off switch saw 1.50 V from gate to well at ff. A long hv NMOS with its gate on vddh
+now pulls about 1 uA from the pass gate, which costs about 25 mV of offset, and the supply-order row reads 1.21 V at
+ss and 1.23 V at ff. The bias sinks under hv cascodes first had cascodes at a tenth of the vcn diode's density, so
+the 1.5 uA sink's lv drain rose to 1.22 V in the supply-order run at ss; the cascodes are now long enough to run at
+the diode's density.
+
+Pre-driver current, tail decoupling and switches
+------------------------------------------------
+With the data-driven replica above, at 15 mA on 40 ohm (0.6 V swing) the gates crossed weakly, the switch tail moved 95 to 130 mV with the data and
+the DAC mirror dropped to 0.11 V, and the eye at tt was 1.3 to 1.6 mA for 0.35 to 0.6 pF of feed-forward against
+2.19 mA for the previous design on the same deck. At 20 mA on 34 ohm the tail moves 36 mV and the eye is 2.07 mA
+(0.6 pF) and 2.48 mA (0.7 pF). The saving in power the plan took from the pre-driver is therefore not available with
+today's front end. The tail decoupling was cut from 3 to 0.5 pF because the gate bench, whose tail is an ideal source,
+then settled from 2% to 0.45% between the fifth and the tenth bit; in the channel, with the DAC mirror behind it, the
+tail moved 130 mV, so it stays 3 pF. 120 um switches had a drop of 0.12 V at 4.5 mA against 0.07 V and raised the
+tail 90 mV into the DAC mirror's room, so they stay 160 um.
+
+Off level and gate-to-well voltage
+----------------------------------
+The off level follows the switch threshold, so the on level sits one swing below it and the gate-to-well voltage is
+largest where the threshold is, at ss and -20 C. The swing follows rppd and is 8% larger at ss. With a replica at
+1.5 uA and a 0.64 V swing at tt the gate reached 1.31 V from its well at ss and -20 C in the channel, the settled on
+level 1.14 V and the rest the feed-forward's kick. The built design runs the replica at 0.4 uA (0.03 uA/um), which
+keeps the off switch at 0.12% at ss and 85 C and 0.33% at tt and 85 C, and a 0.70 V swing at tt. At ff and 85 C
+the gate bench's 0.5 V inputs steer only 91% of the pre-driver's tail, the off side's current pulls the off gate
+down, and the off switch carries 1.46%: the off level holds only once the amplifier switches the pair fully. A lower off
+level or a smaller swing each cost eye and jitter at tt (2.02 to 2.07 mA and 26 to 28 ps for 3 to 5% less drive).
+
+Keep-alive
+----------
+The keep-alive is an lv PMOS mirror of ib_keep, so its current does not rise with temperature (1.85 to 1.94 mA over
+the corners and both temperature ends). Its change between the branch on and off is set by its output resistance
+and by how far the cascode source moves (0.29 to 0.37 V at code 40). Three attempts, change between the states:
+
+- 170u/0.5u at 1.7 mA, the previous design: 110 to 124 uA at code 40, and no margin over its saturation voltage at ss;
+- 300u/0.5u at 1.9 mA: 91 to 108 uA at code 40 and 126 to 173 uA at code 52, with 18 mV of margin at ss, 85 C and
+  code 52 (kept);
+- 800u/0.8u at 1.9 mA: 72 to 78 uA at code 40, with a longer main-path delay.
+
+A DC sweep of a bare hv PMOS of 3200u/0.8u gave 24 to 33 uA, but it would put about 2 pF on the cascode source. The
+keep-alive shares the room above the cascode source with the DAC mirror and the switch, so both its rows wait for the
+compliance stack. ``keep_alive_margin`` and ``keep_alive_change`` stand on the pending list.
+
+Front end
+---------
+The limiting amplifier was resized against the 240 um pair at its new current, on the schematic block bench at ss,
+tt and ff at both temperature ends. Attempts, with the edges at ss, the split of the pre-driver's tail and the jitter at -20 and 85 C, and the power:
+
+- the previous design: 115 and 123 ps, 89.2 and 82.2%, 9.1 and 10.2 ps, 17.6 mW at tt;
+- a last stage at 14 mA on 33 ohm: 106 to 115 ps, 84 to 87% and 7.4 to 10.6 ps at 85 C, 22 to 24 mW at ss;
+- a third, tapered stage: 94 and 99 ps, 91.7 and 84.2%, 3.8 and 4.2 ps, 25 mW at ss;
+- four small stages: 103 and 110 ps, 89.4 and 83.7%, 11.2 and 12.3 ps, 22.9 mW at ss;
+- capacitive peaking in the second stage: 91 and 92 ps, 89.6 and 82.2%, 1.2 and 1.5 ps, 21.1 mW at ss;
+- peaking in the first stage and an extra gain stage: 117 and 121 ps, 97.3 and 93.7%, 8.4 and 8.7 ps, 26.1 mW at
+  tt.
+
+Each stage gains only 1.4 to 2 at 1.14 V with an fT of about 30 GHz, and a last stage alone needs about 15 mA to drive
+the pair's 460 fF in under 50 ps from an ideal 30 ps edge. The last design limits (0.1 to 1.7% change of the gate
+swing between 150 and 250 mVppd) but costs 8.5 mW more, which the power row cannot take with the pre-driver at 20 mA,
+and in the channel it raised the jitter to 29 to 36 ps and the gate-to-well voltage to 1.57 V at ss and -20 C. The
+previous front end is kept, and ``front_end_drive`` and ``amplifier_limits`` stand on the pending list.
+
+Eye, jitter and the gate drive
+------------------------------
+Eye height and jitter on the channel deck at codes 40 and 25 (PRBS7, schematic), the previous design against the
+built one:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Previous design (mA, ps)
+     - Built design (mA, ps)
+   * - tt, 27 C
+     - 2.19, 17.8
+     - 2.18, 26.8
+   * - ss, 85 C
+     - 1.41, 35.4
+     - 1.75, 29.9
+   * - ss, -20 C
+     - 2.62, 31.3
+     - 3.09, 23.8
+   * - ff, -20 C
+     - 2.16, 9.7
+     - 2.24, 27.7
+
+The gate drive helps where the gates were slowest and costs jitter where they were fast. The switch tail moves 73 to
+110 mV with the data against 21 to 89 mV before, because the gates, slowed by the amplifier's 100 to 120 ps edges,
+cross where both switches are weak, and the tail's charge then lands on the next bits. The feed-forward was 0.8 pF
+for these runs. Other attempts on the same deck: a data-driven replica gave 2.26 mA and 22.1 ps at tt but the 1.31 V
+above; a 0.72 V swing on 37 ohm gave 2.41 mA and 21.0 ps at tt but 1.33 V at ss and -20 C; the data-driven replica with a
+0.68 V swing and 0.7 pF gave 2.48 mA at tt before the stress was found.
+
+Gate swing figure
+-----------------
+The channel bench took the pre-driver swing as the peak-to-peak excursion of the out switch's gate over the trim
+pattern, which counts the feed-forward's kick on each edge (0.72 and 0.61 V at -20 and 85 C at tt against settled
+swings of 0.62 and 0.52 V). The swing held by the loop is the settled one, so ``swing_change_pct`` now takes the
+gate's levels from the fifth bit of each run on, at the gate's own eye centre, and the bench prints the peak-to-peak
+excursions beside it.

@@ -412,3 +412,109 @@ Building the behavioural model and the long records met three more findings.
        not traced. The model matches the amplitude and the mean, which its row judges.
      - The datasheet gives eye height and jitter from the transistors only and lists the model's beside them.
      - The model bench prints both eyes at every corner.
+
+Review of the corner closure
+----------------------------
+
+Four review runs took the design of the corner closure apart on copies of its netlists: the gate drive and the
+feed-forward over temperature (GD), the compliance stack (HS), the slow corner's speed and the front end (SC), and the
+model, records and documents (MV), followed by a review of the revised plan against bare-device sweeps (PV). The rows
+below are those the gate drive answers. HS1 to HS5, MV1, MV2, MV4, MV5, PV3 and PV4 belong to the compliance stack and
+are open: their rows (``flatness``, ``mod_code_range``, ``model_agreement`` at the trimmed codes and codes 28 and 52)
+are on the pending list or not yet built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 40 30 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - GD1
+     - high
+     - The eye-centre amplitude over the settled one spread 13.5, 18.6 and 13.2% between -20 and 85 C (tt, ss, ff).
+       The pre-driver did not switch fully and its swing fell with its tail current.
+     - The pre-driver's tail is set by a swing loop that holds a replica half's load drop to an iref drop in rppd, so
+       the settled swing follows rppd alone. Full switching needs the front end (SC1, SC2) and is not reached.
+     - Channel rows ``swing_temperature`` and ``edge_share``; output driver rows ``pair_split`` and
+       ``swing_loop_overshoot``; ``mod_trimmed``.
+   * - GD2
+     - high
+     - With fixed gates 0.6 pF over-drove and the sign of the edge share reversed at ss and ff; the eye's flat top let
+       the sampling phase jump 30 ps.
+     - The eye centre is taken midway between the mean rising and falling crossings of the mid level. The
+       feed-forward is chosen again from a sweep on the new gates; with today's front end the gates are not fast enough
+       for 0.35 pF.
+     - Unit tests ``test_flat_top_is_sampled_midway_between_the_crossings``,
+       ``test_slow_fall_moves_the_centre_by_half_the_difference`` and ``test_missing_crossings_fail`` in
+       ``tests/test_eye.py``; ``make feedforward`` (README table); row ``edge_share``.
+   * - GD3
+     - medium
+     - The lv PMOS keep-alive whose drain moves with the cascode's gate-source voltage left 2.7% of spread; a keep-alive
+       rising with temperature made the settled drift 4.7%.
+     - The keep-alive is a mirror of ib_keep at 1.9 mA, constant over temperature. Its change between states stays at
+       91 to 173 uA, because it has no room for a cascode (PV2).
+     - Output driver rows ``keep_alive_margin`` and ``keep_alive_change``, on the pending list.
+   * - GD4
+     - high
+     - At ff and 85 C the off switch carried 150 uA (3%) with the off level 0.45 V under vddh, and the tail was still
+       settling after five bits.
+     - The off level is load_top, regulated onto a switch replica on the tail node, so it follows the tail and the
+       threshold. The tail keeps its 3 pF, because 0.5 pF let it move 130 mV with the data.
+     - Output driver row ``off_switch`` (ff, 85 C); the gate bench's ``settle_pct``; channel figures
+       ``settled_cold_ma``, ``settled_hot_ma``, ``settled_change_pct``.
+   * - SC1
+     - high
+     - An ideal 35 ps drive at the pre-driver inputs gave an eye of 2.95 mA and 17.4 ps at ss against 2.14 mA and
+       31.4 ps with the real front end.
+     - The front end was resized in six attempts (design notes, Front end); none reached 50 ps edges at ss within the
+       power limit, and the previous front end is kept.
+     - Pending item ``front_end_drive``; rows ``eye_height`` and ``ddj`` at ss.
+   * - SC2
+     - high
+     - The amplifier's edges stayed at 104 to 164 ps for 15 to 29 mW, loaded by the pair's 460 fF.
+     - Not fixed: the pair stays 240 um for its tail margin (PV5), and a faster amplifier costs more power than the
+       power row leaves.
+     - Pending item ``front_end_drive``; channel row ``amplifier_limits``.
+   * - SC3
+     - medium
+     - With 0.25 pF the gate edges took 63 to 75 ps at 16 to 20 mA at ss; 14 mA lost the eye.
+     - The pre-driver keeps 20 mA on 34 ohm; its edges and single-bit reach are printed at every corner.
+     - Output driver row ``single_bit_reach``, on the pending list.
+   * - SC4
+     - medium
+     - The pre-driver's tail was 70 mV out of saturation at ss.
+     - A 2500u/0.3u tail at 19.4 mA; the amplifier keeps its 40 mV shared drop. 78 and 45 mV over its saturation
+       voltage at ss at -20 and 85 C, not met when hot.
+     - Output driver row ``tail_margin``.
+   * - SC5
+     - medium
+     - The out cascode's source moved 314 to 464 mV between states at ss.
+     - Kept in view: it sets the keep-alive's change, which waits for the compliance stack.
+     - The gate bench's keep-alive figures.
+   * - MV3
+     - medium
+     - The modulation code was given as 100 uA a step while the eye-centre step was 26 to 39 uA.
+     - The channel bench prints the eye-centre step between codes 32 and 48 of the trim pattern, and the README gives
+       both steps.
+     - Channel row ``eye_step_per_code``, on the pending list; unit tests in ``tests/test_bench.py``.
+   * - PV1
+     - high
+     - An off level at a fixed offset from the tail that suits ff and 85 C leaves the on switch 0.76 to 0.84 V of drive
+       at ss, and its drop 0.25 to 0.31 V at code 52.
+     - The off level follows an lv PMOS replica of the switch on the tail at 0.03 uA/um; the on switch has about 1.0 V
+       of drive at ss and a drop of 0.08 to 0.10 V at code 52, and its gate sees at most 1.21 V from its well (ss,
+       -20 C, in the channel).
+     - The gate bench's ``drop_on_v``, ``gate_drain_v`` and ``gate_well_v``; rows ``lv_stress`` and ``off_switch``.
+   * - PV2
+     - high
+     - A 2.5 mA keep-alive in the 0.31 V above the cascode source changes 0.17 to 0.24 mA between states.
+     - Its own rows; not met (GD3).
+     - Output driver rows ``keep_alive_margin`` and ``keep_alive_change``.
+   * - PV5
+     - high
+     - A smaller pre-driver pair needs more gate-source voltage than its tail can give at ss.
+     - The pair stays 240 um; the tail is 2500u/0.3u.
+     - Output driver row ``tail_margin``.

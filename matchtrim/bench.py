@@ -34,6 +34,7 @@ GATE = "xdut.xdriver.gate_out"
 # the bias DAC stays a schematic cell, so its output device keeps its name in every run
 BIAS_MIRROR = "@n.xdut.xbias.xm21.nsg13_lv_pmos[ids]"
 STEP_CODES = (38, 42)
+EYE_STEP_CODES = (32, 48)
 TEMPERATURE_ENDS = (-20.0, 85.0)
 POINT_FIELDS = ("mod", "bias", "temp", "vdd", "vddh", "vf_offset", "amplitude_ma", "mean_ma")
 SAMPLE_STEP = 1e-12
@@ -154,10 +155,30 @@ class Channel:
         return settled.settled(time, current, bits, PERIOD, CHANNEL_START, found.delay, SKIP).amplitude
 
     def gate_swing(self, mod, bias, temp, vdd, vddh):
-        """The pre-driver swing at the out switch's gate over the trim pattern."""
+        """Settled swing and peak-to-peak excursion of the out switch's gate over the trim pattern.
+
+        The settled swing is taken from the bits that are the fifth or later of their run, sampled at the gate's own
+        eye centre, so the edges' overshoot does not count in it. The gate is low for a one.
+        """
         time, _ = self.run(mod, bias, temp, vdd, vddh)
-        gate = self.session.vector(GATE)[time >= START + SKIP * PERIOD]
-        return float(gate.max() - gate.min())
+        gate = -self.session.vector(GATE)
+        found = eye.eye_centre(time, gate, TRIM_BITS, PERIOD, START, SKIP, LATEST)
+        levels = settled.settled(time, gate, TRIM_BITS, PERIOD, START, found.delay, SKIP)
+        judged = gate[time >= START + SKIP * PERIOD]
+        return levels.amplitude, float(judged.max() - judged.min())
+
+
+def pattern_step(points, codes, bias=BIAS_NOMINAL, at=NOMINAL):
+    """Trim-pattern amplitude step per code between the codes, from the eyes recorded at the conditions, in A a code."""
+    amplitudes = {}
+    for mod, point_bias, temp, vdd, vddh, vf_offset, amplitude_ma, _ in points:
+        here = np.allclose((temp, vdd, vddh, vf_offset), (at["temp"], at["vdd"], at["vddh"], 0.0), rtol=0, atol=1e-9)
+        if mod in codes and point_bias == bias and here:
+            amplitudes.setdefault(mod, amplitude_ma * 1e-3)
+    missing = sorted(set(codes) - set(amplitudes))
+    if missing:
+        raise ValueError(f"no trim-pattern eye at mod code {missing} with bias code {bias} at {at}")
+    return settled.step_per_code(amplitudes)
 
 
 def fixed_codes():
@@ -195,7 +216,8 @@ def write_junction(folder, time, current, found, bits):
 
 def channel(root, folder):
     bench = Channel(root, folder, stress=True, probes=(GATE, BIAS_NODE, BIAS_MIRROR))
-    mod, bias = fixed_codes() or bench.trim()
+    given = fixed_codes()
+    mod, bias = given or bench.trim()
     temp, vdd, vddh = conditions()
     stop = CHANNEL_START + len(CHANNEL_BITS[len(TRIM_BITS):]) * PERIOD + LATEST + 50e-12
     time, current = bench.run(mod, bias, temp, vdd, vddh, stop=stop)
@@ -220,9 +242,16 @@ def channel(root, folder):
     tail = bench.session.vector(TAIL)[window]
     bias_node = bench.session.vector(BIAS_NODE)[window]
 
-    # settled step per code, and the pre-driver swing at both temperature ends
+    # settled step per code, then the pre-driver swing and the settled amplitude at both temperature ends
     steps = {code: bench.long_runs(code, bias, temp, vdd, vddh) for code in STEP_CODES}
     swings = [bench.gate_swing(mod, bias, end, vdd, vddh) for end in TEMPERATURE_ENDS]
+    long_ends = [bench.long_runs(mod, bias, end, vdd, vddh) for end in TEMPERATURE_ENDS]
+
+    # eye-centre step per code: the trim starts at these codes, so only given codes need eyes of their own
+    if given:
+        for code in EYE_STEP_CODES:
+            bench.trim_eye(code, BIAS_NOMINAL, **NOMINAL)
+    eye_step = pattern_step(bench.points, EYE_STEP_CODES)
 
     print(f"worst lv pair: {device} {pair}")
     _print("errors", found.errors)
@@ -241,9 +270,15 @@ def channel(root, folder):
     _print("pattern_amplitude_ma", pattern.amplitude * 1e3)
     _print("edge_share_pct", settled.share_pct(pattern.amplitude, runs.amplitude))
     _print("step_ua", settled.step_per_code(steps) * 1e6)
-    _print("swing_cold_v", swings[0])
-    _print("swing_hot_v", swings[1])
-    _print("swing_change_pct", figures.spread_pct(swings))
+    _print("swing_cold_v", swings[0][0])
+    _print("swing_hot_v", swings[1][0])
+    _print("swing_change_pct", figures.spread_pct([swing for swing, _ in swings]))
+    _print("swing_peak_cold_v", swings[0][1])
+    _print("swing_peak_hot_v", swings[1][1])
+    _print("settled_cold_ma", long_ends[0] * 1e3)
+    _print("settled_hot_ma", long_ends[1] * 1e3)
+    _print("settled_change_pct", figures.spread_pct(long_ends))
+    _print("eye_step_ua", eye_step * 1e6)
     _print("bias_movement_pct", settled.movement_pct(mirror, mirror.mean()))
     _print("tail_movement_mv", (tail.max() - tail.min()) * 1e3)
     _print("bias_node_movement_mv", (bias_node.max() - bias_node.min()) * 1e3)

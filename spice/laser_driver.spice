@@ -5,7 +5,7 @@
 * data path
 xreceiver inp inn rx_p rx_n nbias vdd vss input_receiver
 xamplifier rx_p rx_n la_p la_n nbias vdd vss limiting_amp
-xdriver la_p la_n out tail bias_node nbias ib_vcn ib_vcp ib_keep vddh vss output_driver
+xdriver la_p la_n out tail bias_node nbias ib_vcn ib_vcp ib_keep vddh vdd vss output_driver
 
 * currents
 xmod mod0 mod1 mod2 mod3 mod4 mod5 nbias tail vcasn vddh vss mod_dac

@@ -40,6 +40,9 @@ T {ib_keep} -95 74 0 0 0.2 0.2 {}
 B 5 -2.5 -162.5 2.5 -157.5 {name=vddh dir=inout}
 L 7 0 -160 0 -140 {}
 T {vddh} 5 -135 0 0 0.2 0.2 {}
+B 5 -42.5 -162.5 -37.5 -157.5 {name=vdd dir=inout}
+L 7 -40 -160 -40 -140 {}
+T {vdd} -35 -135 0 0 0.2 0.2 {}
 B 5 -2.5 157.5 2.5 162.5 {name=vss dir=inout}
 L 7 0 140 0 160 {}
 T {vss} 5 120 0 0 0.2 0.2 {}

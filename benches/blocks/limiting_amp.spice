@@ -63,7 +63,7 @@ iibias vddh_dac ibias 4.05m
 ivcn ib_vcn 0 100u
 ivcp ib_vcp 0 100u
 ikeep ib_keep 0 100u
-xdrv outp outn out itail ibias nbias ib_vcn ib_vcp ib_keep vddh 0 output_driver
+xdrv outp outn out itail ibias nbias ib_vcn ib_vcp ib_keep vddh vdd 0 output_driver
 xvcsel out 0 vcsel
 
 .options method=gear reltol=1e-4

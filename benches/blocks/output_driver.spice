@@ -36,7 +36,7 @@ vdatn sn cm pwl(
 rdp sp dp 50
 rdn sn dn 50
 
-xdrv dp dn out itail ibias nbias ib_vcn ib_vcp ib_keep vddh 0 output_driver
+xdrv dp dn out itail ibias nbias ib_vcn ib_vcp ib_keep vddh vdd 0 output_driver
 xvcsel out 0 vcsel vf_offset={vf_offset}
 
 .control

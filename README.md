@@ -24,57 +24,82 @@ layouts.
 
 ## Results
 
-The figures below come from `signoff run signoff/laser_driver.toml` on commit d471d4e, with the output driver and
-the modulation DAC taken from their extracted layouts (capacitance only, parallel fingers merged) and the other blocks
-from their schematics: PRBS7 at 10 Gb/s, 200 mVppd at the pins, trim to 4 mA and 6 mA at 27 C for each corner, then
-the run at the corner. The trim rows run both temperature ends and both vddh ends at each corner with three
-fixed-seed mismatch samples. signoff labels these figures "schematic"; the cell netlist of every run says that
-output_driver and mod_dac are "extracted by the project". The first cut's figures were schematic throughout. The model
-column gives the Verilog-A model's figures from the model bench of the same run, on PRBS7 at the fixed codes 40 and
-25 (not trimmed), beside the transistors' at the same codes. The datasheet, `doc/datasheet.rst`, gives every row with
-its minimum, typical and maximum.
+The figures below come from `signoff run signoff/laser_driver.toml` on the working tree that became the commit "Gate
+drive with a swing loop and an off-level regulator", with the output driver and the modulation DAC taken from their
+extracted layouts (capacitance only, parallel fingers merged) and the other blocks from their schematics: PRBS7 at
+10 Gb/s, 200 mVppd at the pins, trim to 4 mA and 6 mA at 27 C for each corner, then the run at the corner. The trim
+rows run both temperature ends and both vddh ends at each corner with three fixed-seed mismatch samples. signoff
+labels these figures "schematic"; the cell netlist of every run says that output_driver and mod_dac are "extracted by
+the project". The status is signoff's verdict. The previous column gives the same run on the previous gate drive
+(commit d471d4e), and the model column the Verilog-A model's figures from the model bench of the same run, on PRBS7 at
+the fixed codes 40 and 25, beside the transistors' at the same codes.
 
-| Row | Limit | tt | ss | ff | Status | First cut (tt, ss, ff) | Model, codes 40 and 25 (tt, ss, ff) |
+| Row | Limit | tt | ss | ff | Status | Previous (tt, ss, ff) | Model, codes 40 and 25 (tt, ss, ff) |
 |---|---|---|---|---|---|---|---|
 | function, bit errors | 0 | 0 | 0 | 0 | met | 0, 0, 0 | |
-| eye_height, junction current | ≥ 2.8 mA | 3.20 | 2.14 | 3.24 | met at tt and ff | 3.10, 1.76, 2.02 | 3.52, 2.90, 3.40 (transistors 3.21, 2.37, 3.37) |
-| ddj | ≤ 20 ps | 13.2 | 31.4 | 10.4 | met at tt and ff | 14.6, 38.0, 25.6 | 4.2, 5.4, 2.1 (transistors 14.6, 21.9, 2.6) |
-| lv_stress, PRBS7 run | ≤ 1.26 V | 1.14 | 1.10 | 1.19 | met | 1.14, 1.08, 1.20 | |
-| lv_stress_supply_order | ≤ 1.26 V | 1.18 | 1.13 | 1.23 | met | 1.17, 1.11, 1.23 | |
-| power, vdd and vddh | ≤ 130 mW | 127.7 | | | met | 129.8 | |
-| mod_trimmed | 3.8 to 4.2 mA | 3.12 to 4.41 | 3.07 to 4.27 | 2.88 to 4.45 | not met | 3.23 to 4.41, 3.19 to 3.94, 2.79 to 4.47 | |
-| bias_trimmed | 5.7 to 6.3 mA | 5.81 to 6.14 | 5.76 to 6.13 | 5.80 to 6.08 | met | 5.84 to 6.11, 5.77 to 6.09, 6.06 to 6.21 | |
-| mod_untrimmed (reported) | | 3.44 to 4.43 | 3.83 to 4.71 | 2.93 to 4.03 | | | |
-| bias_untrimmed (reported) | | 6.32 to 6.68 | 6.22 to 6.61 | 6.46 to 6.79 | | | |
-| flatness, 1.6 to 2.3 V, ss at -20, 27, 85 C | ≤ 5% | | 10.6, 11.1, 12.4 | | not met (met in the first cut) | 2.30, 2.05, 4.26 | not modelled: the model's knee is static, see Model |
-| flatness_2v5 (stretch) | ≤ 5% | | 23.5 to 23.6 | | not met | 4.95 to 12.5 | |
-| model_agreement | ≤ 5% | 1.88 | 0.65 | 0.78 | met | | amplitude 3.97, 3.70, 3.85 mA (transistors 3.90, 3.73, 3.88) |
+| eye_height, junction current | ≥ 2.8 mA | 2.68 | 2.32 | 2.97 | not met (met at ff) | 3.20, 2.14, 3.24 | 3.61, 3.05, 3.65 (transistors 3.03, 2.53, 3.11) |
+| ddj | ≤ 20 ps | 23.9 | 27.3 | 17.6 | not met (met at ff) | 13.2, 31.4, 10.4 | 7.0, 8.3, 2.8 (transistors 20.7, 21.4, 16.9) |
+| lv_stress, PRBS7 run | ≤ 1.26 V | 1.14 | 1.11 | 1.19 | met | 1.14, 1.10, 1.19 | |
+| lv_stress_supply_order | ≤ 1.26 V | 1.18 | 1.21 | 1.23 | met | 1.18, 1.13, 1.23 | |
+| power, vdd and vddh | ≤ 130 mW | 121.4 | | | met | 127.7 | |
+| mod_trimmed | 3.8 to 4.2 mA | 3.15 to 4.25 | 3.20 to 4.16 | 3.00 to 4.45 | not met | 3.12 to 4.41, 3.07 to 4.27, 2.88 to 4.45 | |
+| bias_trimmed | 5.7 to 6.3 mA | 5.76 to 6.11 | 5.70 to 6.16 | 5.87 to 6.12 | met, 2 uA over its bound at ss | 5.81 to 6.14, 5.76 to 6.13, 5.80 to 6.08 | |
+| mod_untrimmed (reported) | | 3.68 to 4.81 | 4.03 to 4.78 | 3.18 to 4.43 | | 3.44 to 4.43, 3.83 to 4.71, 2.93 to 4.03 | |
+| bias_untrimmed (reported) | | 6.51 to 6.86 | 6.36 to 6.79 | 6.63 to 6.92 | | 6.32 to 6.68, 6.22 to 6.61, 6.46 to 6.79 | |
+| flatness, 1.6 to 2.3 V, ss at -20, 27, 85 C | ≤ 5% | | 9.5, 10.2, 11.6 | | not met | 10.6, 11.1, 12.4 | not modelled: the model's knee is static, see Model |
+| flatness_2v5 (stretch) | ≤ 5% | | 21.0 to 22.4 | | not met | 23.5 to 23.6 | |
+| model_agreement | ≤ 5% | 2.41 | 0.24 | 4.29 | met | 1.88, 0.65, 0.78 | amplitude 4.11, 3.91, 3.99 mA (transistors 4.21, 3.92, 4.17) |
 
 The project's own rows on the channel bench show whether the DAC sets the modulation:
 
-| Row | Limit | tt | ss | ff | Status |
+| Row | Limit | tt | ss | ff | Status | Previous (tt, ss, ff) |
+|---|---|---|---|---|---|---|
+| mod_code_range, trimmed mod code | 28 to 52 | 31 | 27 | 44 | not met at ss | 41, 27, 52 |
+| edge_share, eye centre against settled, -20 and 85 C | ±5% | +27.1, +2.7 | +58.3, +22.2 | -5.0, -18.3 | not met | -9.1 to 4.2, 7.9 to 29.2, -20.1 to -8.7 |
+| step_per_code, settled, codes 38 to 42 | 90 to 110 uA | 77.3 | 66.3 | 82.7 | not met | 64.8, 67.6, 72.7 |
+| eye_step_per_code, eye centre, codes 32 to 48 | ≥ 80 uA | 31.7 | 39.6 | 31.2 | not met | 34.6 at tt (on the landed design, with today's eye centre) |
+| swing_temperature, settled pre-driver swing, -20 against 85 C | ≤ 3% | 14.0 | 15.8 | 20.7 | not met | 14.8, 10.6, 23.1 (peak to peak) |
+| bias_movement, bias DAC output with the data | ≤ 2% | 0.57 | 0.61 | 0.61 | met | 0.62, 0.87, 0.56 |
+| amplifier_limits, gate swing at 150 against 250 mVppd | ≤ 2% | 7.3 | 11.7 | 5.0 | not met | |
+
+The settled amplitude of long runs moves 6.2, 20.0 and 10.9% between -20 and 85 C (tt, ss, ff), printed by the
+channel bench as `settled_change_pct`.
+
+The drawn blocks' own configurations judge them alone, extracted. `signoff/output_driver.toml` holds the steered step
+into the VCSEL load with a 4.0 mA tail (3.87, 3.83 and 3.88 mA against 3.8 to 4.1), the gate drive at mod code 52 at
+both temperature ends, and the two loops' step responses:
+
+| Row | Limit | tt (-20, 85 C) | ss (-20, 85 C) | ff (-20, 85 C) | Status |
 |---|---|---|---|---|---|
-| mod_code_range, trimmed mod code | 28 to 52 | 41 | 27 | 52 | not met at ss (met before the DACs were made accurate) |
-| edge_share, eye centre against settled, -20 and 85 C | ±5% | -9.1 to 4.2 | 7.9 to 29.2 | -20.1 to -8.7 | not met |
-| step_per_code, settled, codes 38 to 42 | 90 to 110 uA | 64.8 | 67.6 | 72.7 | not met |
-| swing_temperature, pre-driver, -20 against 85 C | ≤ 3% | 14.8 | 10.6 | 23.1 | not met |
-| bias_movement, bias DAC output with the data | ≤ 2% | 0.62 | 0.87 | 0.56 | met |
+| pair_split | ≥ 98% | 97.3, 95.6 | 97.6, 97.0 | 96.1, 90.9 | not met |
+| single_bit_reach | ≥ 90% at ss | | 72.3, 71.9 | | not met |
+| tail_margin | ≥ 50 mV at ss | | 78, 45 | | not met at 85 C |
+| off_switch | ≤ 0.5% at ff, 85 C | (0.03, 0.33) | (0.02, 0.12) | 1.46 at 85 C | not met |
+| keep_alive_margin | ≥ 50 mV at ss | | 83, 17 | | not met at 85 C |
+| keep_alive_change | ≤ 40 uA | 136, 158 | 127, 147 | 152, 174 | not met |
+| swing_loop_overshoot | ≤ 10% | 0 | 0 | 0 | met |
+| offlevel_loop_overshoot | ≤ 10% | 0.02 | 0.08 | 0.00 | met |
 
-The drawn blocks' own configurations judge them alone, extracted: `signoff/output_driver.toml` (steered step into the
-VCSEL load with a 4.0 mA tail, 3.8 to 4.1 mA) and `signoff/mod_dac.toml` (output at code 40, step per code, DNL at
-code 32). The bias DAC, which stays a schematic, has `signoff/bias_dac.toml` of kind models. Each drawn block's
-configuration carries a planted layout fault, caught by LVS. The DAC's carries two circuit faults: bit 5 halved in the
-schematic alone, caught by LVS, and bit 3 given four units instead of eight in the schematic and the layout alike,
-which LVS passes and the row at code 32 catches (DNL 4.3 LSB); that slip moves the model's bit-3 weight and its
-amplitude at code 40. The bias DAC's planted circuit fault is caught by its output row.
+The gate bench also prints, at each point, the swing (0.68, 0.66, 0.75, 0.74, 0.59 and 0.54 V in the order above),
+the gate's 10 to 90% edges (96 to 143 ps), the main path's delay from the gate crossing to the out cascode's source
+(21 to 32 ps), the on switch's drop at 5.2 mA (0.08 to 0.11 V) and its gate-drain and gate-well voltages (at most 1.09
+and 1.17 V). `signoff/mod_dac.toml` judges the DAC (output at code 40, step per code, DNL at code 32), and the bias
+DAC, which stays a schematic, has `signoff/bias_dac.toml` of kind models. Each drawn block's configuration carries a
+planted layout fault, caught by LVS. The DAC's carries two circuit faults: bit 5 halved in the schematic alone, caught
+by LVS, and bit 3 given four units instead of eight in the schematic and the layout alike, which LVS passes and the row
+at code 32 catches (DNL 4.3 LSB); that slip moves the model's bit-3 weight and its amplitude at code 40. The bias
+DAC's planted circuit fault is caught by its output row.
 
-The revised output stage closes the eye and the jitter at tt and ff. It does not close ss, where the gates and the
-front end are too slow for single bits. Since the reference's copies have their drains at the diode's level, both
-DACs hold their step within 3% over the corners and the bias after trim is met. The modulation after trim still moves
-with temperature, because the main path slows as it heats and the feed-forward does not, and the compliance at
-Vf = 2.3 V, which the first cut's wide cascode carrying the bias held, is lost: wide enough cascodes starve the DAC
-mirror at ff. The rows not met stand in `signoff/pending` with their reasons, and `doc/design_notes.rst` records the
-causes and the attempts made.
+The gate drive now has the structure the plan asks for: a swing loop that holds the settled swing to an rppd drop
+(1.3% over temperature at ss and 3.0% at tt in the gate bench, 9.6% at ff, where the bench's inputs steer only 91%
+of the tail when hot), an off level that follows the switch threshold on the tail
+node, a keep-alive that does not move with temperature, and 6 mW less power. In the channel it improves ss (eye 2.32
+against 2.14 mA, jitter 27.3 against 31.4 ps) and loses tt and ff (eye 2.68 and 2.97 against 3.20 and 3.24 mA, jitter
+23.9 and 17.6 against 13.2 and 10.4 ps), because the front end's edges (115 to 123 ps at ss) leave the gates crossing
+where both switches are weak, and the front end does not switch the pre-driver pair fully when hot, so the settled
+swing still falls 14 to 21% from -20 to 85 C in the channel. Six resizings of the front end did not reach its 50 ps
+edges within the power limit. The trimmed modulation therefore still moves with temperature. The rows not met stand in
+`signoff/pending` with their reasons, and `doc/design_notes.rst` records the causes and the attempts made.
 
 ## Model
 
@@ -95,10 +120,12 @@ each bit alone at the levels their outputs hold in the channel, an AC run at out
 through the channel, in which each block's time constant is fitted from its own input to its own output. It compiles
 the model with `openvaf`, runs model and transistors on the same PRBS7 at codes 40 and 25, and prints both eyes and
 `mod_error_pct`. `make prbs15` runs the model, fitted the same way at each corner, on the whole PRBS15 and writes
-`doc/records/prbs15.csv`. `make linearity` records both DACs' DNL and INL over all 64 codes at each corner on
+`doc/records/prbs15.csv` (the record there was made on the previous gate drive, commit d471d4e, and not made again).
+`make linearity` records both DACs' DNL and INL over all 64 codes at each corner on
 transistors in `doc/records/linearity.csv`.
 
-The model matches the eye-centre amplitude within 1.9% and the mean within 1.6% at every corner. Its eye is more
+The model matches the eye-centre amplitude within 4.3% at every corner (2.4, 0.2 and 4.3% at tt, ss and ff in the run
+of Results) and the mean within 1.4%. Its eye is more
 open and its jitter smaller than the transistors' (table above), and its compliance is a static knee, while most of
 the flatness loss at ss is dynamic, so eye height, jitter and flatness are to be taken from the transistors.
 
@@ -106,57 +133,67 @@ the flatness loss at ss is dynamic, so eye height, jitter and flatness are to be
 
 The modulation DAC's current is the tail of two lv PMOS switches (160 um) whose n-wells sit on the tail. Each switch
 drain feeds an hv PMOS steering cascode (250 um), one into out and one into a 40 ohm dummy load. Each cascode source
-also gets 1.7 mA from an lv PMOS keep-alive, so the cascode stays on through its off bits, and the out side's
-keep-alive is part of the bias. The bias DAC's current reaches out through its own 100 um hv PMOS cascode, so the bias
-mirror never sees the data. The cascode gate comes from an hv PMOS replica at the on cascode's density under 4.0 kohm,
-which sets the switch drains about 0.37 V under vddh. At ss and 85 C the hv PMOS needs about 0.5 V across it, so with
-vddh at 3.15 V the out cascode leaves saturation as out nears 2.3 V (see the flatness row).
+also gets 1.9 mA from an lv PMOS keep-alive (300u/0.5u, a mirror of ib_keep, so its current does not move with
+temperature), which keeps the cascode on through its off bits, and the out side's keep-alive is part of the bias. The
+bias DAC's current reaches out through its own 100 um hv PMOS cascode, so the bias mirror never sees the data. The
+cascode gate comes from an hv PMOS replica at the on cascode's density under 4.0 kohm, which sets the switch drains
+about 0.37 V under vddh. At ss and 85 C the hv PMOS needs about 0.5 V across it, so with vddh at 3.15 V the out
+cascode leaves saturation as out nears 2.3 V (see the flatness row), and the keep-alive keeps only about 20 mV over
+its saturation voltage at code 52.
 
-The pre-driver is an lv NMOS pair (240 um, 20 mA) under hv NMOS cascodes, with 34 ohm rppd loads that hang from vddh
-through a shared 22.5 ohm rppd. Its outputs sit 0.45 V under vddh when off and about 1.15 V under when on, so the
-switch gates cross near the half-current point. The pre-driver cascode gate is made from vddh and collapses when vdd
-or iref is absent.
+The pre-driver is an lv NMOS pair (240 um, 20 mA) under hv NMOS cascodes, with 34 ohm rppd loads hanging from
+load_top. Two loops bias it:
+
+| Loop | Senses | Drives | Holds |
+|---|---|---|---|
+| swing loop | a replica half at 1/50 (pair, cascode, 1.7 kohm load) with its gates at a copy of the amplifier's high level (vdd less 100 uA in 580 ohm) | the tail gate, through a diode at 1/50 of the tail | the replica's load drop equal to 60 uA from nbias in 11.5 kohm, so the swing (0.70 V at tt) follows rppd alone |
+| off-level regulator | load_top against an lv PMOS replica of the switch on the tail node, biased at 0.4 uA in 60 um | an 800 um hv PMOS pass device from vddh to load_top, decoupled by 4 pF | the off gates at the switch threshold, whatever the tail's level, corner and temperature |
+
+The on level is one swing below the off level, so the on switch gets about 1.0 V of drive at ss and its gate sees at
+most 1.21 V from its well (ss, -20 C, in the channel). Without bias the pass device is held on by a 1 uA hv pull-down
+and load_top rests at vddh through 50 kohm, so the switch gates rest at vddh. The pre-driver cascode gate is made from
+vddh and collapses when vdd or iref is absent. Both loops settle without overshoot after a 10% step of their
+reference (`benches/output_driver_loops.spice`). The gate figures at every corner and temperature end come from
+`benches/output_driver_gates.spice` in `signoff/output_driver.toml`.
 
 ## Feed-forward
 
 A cap_cmim runs from each switch gate to the opposite branch's cascode drain. When the out branch turns on, the dummy
 switch gate rises and its capacitor pushes a current edge straight into out, which charges the out node and the
-bondwire ahead of the main path. The table comes from `make feedforward`, which resizes both capacitors alike in
-copies of the schematic and of the extracted output driver and runs the channel bench at tt on the extracted layouts,
-trimmed for each value and at the codes trimmed for the chosen value.
+bondwire ahead of the main path. `make feedforward` resizes both capacitors alike in copies of the schematic and of
+the extracted output driver, and runs the channel bench at tt and ss, trimmed for each value, at the corner and at both
+temperature ends. On the gate drive with its two loops the whole sweep (0, 0.25, 0.3, 0.35, 0.4, 0.45 and 0.6 pF) has
+not been run yet on the extracted layout and stands on the pending list. What was run, at tt on the extracted output
+driver and modulation DAC (the other blocks schematic), trimmed at 27 C:
 
-| feed-forward (fF) | bit errors | eye height (mA) | DDJ (ps) | power (mW) | mod code | edge share, trimmed (%) | step (uA a code) | edge share at codes 41, 21 (%) |
-|---|---|---|---|---|---|---|---|---|
-| 0 | 0 | 3.30 | 17.5 | 127.9 | 44 | -7.8 | 84 | -7.5 |
-| 400 | 0 | 2.28 | 19.3 | 129.1 | 51 | -13.6 | 69 | -9.9 |
-| 500 | 0 | 2.72 | 10.6 | 128.2 | 46 | -8.2 | 65 | -5.3 |
-| 600 | 0 | 3.20 | 13.2 | 127.7 | 41 | -1.7 | 65 | -1.7 |
-| 700 | 0 | 3.17 | 18.2 | 126.4 | 34 | 13.6 | 71 | 2.7 |
-| 800 | 0 | 3.03 | 21.9 | 125.7 | 29 | 28.4 | 79 | 7.6 |
+| feed-forward (fF) | run | bit errors | eye height (mA) | DDJ (ps) | mod code | eye-centre over settled, -20, 27 and 85 C (%) |
+|---|---|---|---|---|---|---|
+| 500 | the sweep's resizing and run, by hand for this value | 0 | 2.26 at -20 C, 1.22 at 85 C | 20.4, 34.8 | 46 | -8.0, (not finished), -21.0 |
+| 650 | the same, by hand | 0 | 2.62 | 20.7 | 39 | +4.2, -4.0, -12.6 |
+| 800 | `signoff run signoff/laser_driver.toml` (Results) | 0 | 2.68 | 23.9 | 31 | +27.1, +15.1, +2.7 |
 
-The edge share is the eye-centre amplitude of the trim pattern against the settled amplitude of the PRBS7's runs of
-five and more, in percent. Without the capacitors the main path alone leaves the eye-centre amplitude 8% short of the
-settled one and the jitter at 17.5 ps. 400 fF leads the cascode current and cancels part of it, as in the first cut.
-0.6 pF brings the edge share to -1.7% and the jitter to 13.2 ps, and at the codes trimmed for it the capacitor moves
-the eye-centre amplitude by about 6% between 0 and 0.6 pF, the feed-forward's share of the eye at tt. 0.5 pF has less
-jitter but an eye under 2.8 mA, and larger values over-emphasise the edges and push the trim down the code range. The
-capacitor's charge follows the rppd and MIM corners, so the share is +8 to +29% at ss and -9 to -20% at ff over
-temperature (see Results). 0.6 pF is used. The figures are from the extracted output driver and modulation DAC, the
-other blocks schematic, at tt, 27 C, from `make feedforward` on this revision.
+The eye-centre amplitude over the settled one still falls by 17 to 21% from -20 to 85 C at tt, because the front
+end does not switch the pre-driver pair fully when hot (its settled gate swing falls 14% in the channel), so no value
+keeps the ratio within 5% at both ends and the choice of 0.35 pF made for held gates does not apply. Runs on the schematic at codes 40 and 25 had favoured 0.7 to
+0.8 pF (design notes, Gate drive). 0.8 pF is used until the sweep has run on the extracted layout; 0.65 pF gives a
+smaller edge share at 27 C and less jitter at tt, but a smaller eye.
 
 ## Layout
 
 | Block | Size | Picture |
 |---|---|---|
-| output_driver | 182 x 193 um | `doc/output_driver_layout.png` |
+| output_driver | 241 x 220 um | `doc/output_driver_layout.png` |
 | mod_dac | 175 x 171 um | `doc/mod_dac_layout.png` |
 
 The DAC's 63 units are one device each, in a common-centroid array of three rows with a ring of dummies, every bit's
 centroid at the array centre and the unit diode's four fingers around bit 0. The output mirror's diode and mirror
 units are interleaved point-symmetrically with dummies. In the output driver the switch pair and the pre-driver pair
 are interdigitated (ABBA), the steering cascodes are a mirrored pair with dummy fingers, the pre-driver loads are split
-in halves, and the two feed-forward capacitors are mirrored with their top plates crossed. Both scripts place the
-kit's PCells and draw their own wires, and `make layouts` builds the GDS.
+in halves, and the two feed-forward capacitors are mirrored with their top plates crossed. The replica half's pair
+sits beside the pre-driver pair at the same orientation, its tail and the tail's diode are end fingers of the tail's
+two rows, each loop amplifier's pair is interdigitated with dummy fingers and its mirror common-centroid, the switch
+replica sits in the switches' well, and the keep-alives are two mirrored ABBA rows. Both scripts place the kit's
+PCells and draw their own wires, and `make layouts` builds the GDS.
 
 ![output driver](doc/output_driver_layout.png)
 ![modulation DAC](doc/mod_dac_layout.png)
@@ -169,7 +206,7 @@ kit's PCells and draw their own wires, and `make layouts` builds the GDS.
 | out | output | vddh | VCSEL anode, the cathode is on the board's ground |
 | iref | input | vdd | 100 uA reference current, sourced into the pin by the host |
 | mod[5:0] | input | vdd | modulation code, static CMOS levels (nodes mod5 to mod0), 100 uA a step |
-| bias[5:0] | input | vdd | bias code, static CMOS levels (nodes bias5 to bias0), 100 uA a step on top of 1.7 mA |
+| bias[5:0] | input | vdd | bias code, static CMOS levels (nodes bias5 to bias0), 100 uA a step on top of 1.9 mA |
 | vdd | supply | | 1.2 V (1.14 to 1.26 V) |
 | vddh | supply | | 3.3 V (3.15 to 3.45 V) |
 | vss | ground | | |
@@ -182,7 +219,7 @@ A floating code pin reads as 0. The nominal codes are 40 for modulation and 25 f
 |---|---|---|---|
 | input_receiver | vdd | two 50 ohm rppd to a decoupled common-mode node, one lv NMOS CML stage | 3.2 mA |
 | limiting_amp | vdd | two lv NMOS CML stages with rppd loads, driving the pre-driver pair | 2.5 mA and 6.7 mA, tails biased at 1.7 uA/um from nbias |
-| output_driver | vddh | level-shifted pre-driver, lv PMOS switches, hv steering cascodes with lv PMOS keep-alives, bias cascode, 0.6 pF feed-forward, cascode bias | 20 mA pre-driver, 1.7 mA a keep-alive |
+| output_driver | vddh, vdd | pre-driver with a swing loop and an off-level regulator, lv PMOS switches, hv steering cascodes with lv PMOS keep-alives, bias cascode, 0.8 pF feed-forward, cascode bias | 20 mA pre-driver, 1.9 mA a keep-alive, 0.6 mA of loops and replicas |
 | mod_dac | vdd, vddh | 63 lv NMOS units of 12.5 uA (one m-instance a bit) on a unit diode, hv NMOS cascode, lv PMOS mirror 4:32 of 1 um length | 4 mA out at code 40 |
 | bias_dac | vdd, vddh | as mod_dac | 2.5 mA out at code 25 |
 | reference | vdd, vddh | lv NMOS diode for iref, three 100 uA sinks under hv NMOS cascodes, the cascode gate vcasn from an lv and an hv diode in series | 0.5 mA |
