@@ -268,12 +268,14 @@ Run the tests, as CI does (netlists from the schematics, the layouts and their m
 
     make test
 
-`make feedforward` makes the table above, `make pictures` redraws the layout pictures, `make blocks` runs each
+`make feedforward` runs the feed-forward sweep (`python3 benches/feedforward_sweep.py --schematic` runs it on the
+schematics), `make pictures` redraws the layout pictures, `make blocks` runs each
 block's own bench in `benches/blocks/` at tt, and `make datasheet` redraws the datasheet's plots and table from the
 last sign-off run. `make prbs15` and `make linearity` make the long records, outside CI.
 
-A whole CI run (`.ci/run` in a fresh clone, empty HOME) took 1646 s of wall time on eight cores on commit 8315c55,
-against an aim of 30 minutes. The channel configuration takes about 24 minutes of it.
+A whole CI run (`.ci/run` in a fresh clone, empty HOME) took 2559 s of wall time on eight cores on commit d0f9d64,
+against an aim of 30 minutes. The channel configuration takes about 29 minutes of it and the output driver's about
+13, most of that the gate bench at six points and the loops' 1 us steps on the extracted block.
 
 ## Repository
 
