@@ -274,8 +274,8 @@ block's own bench in `benches/blocks/` at tt, and `make datasheet` redraws the d
 last sign-off run. `make prbs15` and `make linearity` make the long records, outside CI.
 
 A whole CI run (`.ci/run` in a fresh clone, empty HOME) took 2559 s of wall time on eight cores on commit d0f9d64,
-against an aim of 30 minutes. The channel configuration takes about 29 minutes of it and the output driver's about
-13, most of that the gate bench at six points and the loops' 1 us steps on the extracted block.
+against an aim of 30 minutes. The channel configuration's rows take about 32 minutes of it (1907 s) and the output
+driver's about 7 (420 s), most of that the gate bench at six points and the loops' 1 us steps on the extracted block.
 
 ## Repository
 
