@@ -17,10 +17,14 @@ LATEST = 0.8e-9
 PREAMBLE = [1, 0] * 4
 SKIP = 8
 
-# one stream: the trim pattern after a short preamble, then the PRBS7 after the same preamble
+# one stream: the trim pattern after a short preamble, the PRBS7 after the same preamble, then the trim pattern
+# repeated until the channel runs settled
 TRIM_BITS = PREAMBLE + prbs.TRIM_PATTERN
-CHANNEL_BITS = TRIM_BITS + PREAMBLE + prbs.prbs(7)
+PRBS7_BITS = PREAMBLE + prbs.prbs(7)
+RUNNING_REPEATS = 13
+CHANNEL_BITS = TRIM_BITS + PRBS7_BITS + prbs.TRIM_PATTERN * (RUNNING_REPEATS + 2)
 CHANNEL_START = START + len(TRIM_BITS) * PERIOD
+RUNNING_START = CHANNEL_START + (len(PRBS7_BITS) + RUNNING_REPEATS * len(prbs.TRIM_PATTERN)) * PERIOD
 
 MOD_TARGET, BIAS_TARGET = 4.0e-3, 6.0e-3
 MOD_NOMINAL, BIAS_NOMINAL = 40, 25
@@ -146,9 +150,16 @@ class Channel:
             raise SystemExit(f"trim at corner {os.environ.get('SIGNOFF_CORNER', '?')}: {error}")
         return mod, bias
 
+    def running_eye(self, mod, bias):
+        """Trim-pattern eye at 27 C and nominal supplies, on a repetition after more than 40 ns of data."""
+        stop = RUNNING_START + len(prbs.TRIM_PATTERN) * PERIOD + LATEST + 50e-12
+        time, current = self.run(mod, bias, stop=stop, **NOMINAL)
+        bits = prbs.TRIM_PATTERN[-SKIP:] + prbs.TRIM_PATTERN
+        return eye.eye_centre(time, current, bits, PERIOD, RUNNING_START - SKIP * PERIOD, SKIP, LATEST)
+
     def long_runs(self, mod, bias, temp, vdd, vddh):
         """Settled amplitude of the PRBS7's runs of five and more."""
-        bits = CHANNEL_BITS[len(TRIM_BITS):]
+        bits = PRBS7_BITS
         stop = CHANNEL_START + len(bits) * PERIOD + LATEST + 50e-12
         time, current = self.run(mod, bias, temp, vdd, vddh, stop=stop)
         found = eye.eye_centre(time, current, bits, PERIOD, CHANNEL_START, SKIP, LATEST)
@@ -219,9 +230,9 @@ def channel(root, folder):
     given = fixed_codes()
     mod, bias = given or bench.trim()
     temp, vdd, vddh = conditions()
-    stop = CHANNEL_START + len(CHANNEL_BITS[len(TRIM_BITS):]) * PERIOD + LATEST + 50e-12
+    bits = PRBS7_BITS
+    stop = CHANNEL_START + len(bits) * PERIOD + LATEST + 50e-12
     time, current = bench.run(mod, bias, temp, vdd, vddh, stop=stop)
-    bits = CHANNEL_BITS[len(TRIM_BITS):]
     found = eye.eye_centre(time, current, bits, PERIOD, CHANNEL_START, SKIP, LATEST)
     spread = eye.jitter(time, current, found, bits, PERIOD, CHANNEL_START, SKIP)
     window = time >= CHANNEL_START + SKIP * PERIOD
@@ -252,6 +263,7 @@ def channel(root, folder):
         for code in EYE_STEP_CODES:
             bench.trim_eye(code, BIAS_NOMINAL, **NOMINAL)
     eye_step = pattern_step(bench.points, EYE_STEP_CODES)
+    running = bench.running_eye(mod, bias)
 
     print(f"worst lv pair: {device} {pair}")
     _print("errors", found.errors)
@@ -279,6 +291,8 @@ def channel(root, folder):
     _print("settled_hot_ma", long_ends[1] * 1e3)
     _print("settled_change_pct", figures.spread_pct(long_ends))
     _print("eye_step_ua", eye_step * 1e6)
+    _print("mod_running_ma", running.amplitude * 1e3)
+    _print("mean_running_ma", running.mean * 1e3)
     _print("bias_movement_pct", settled.movement_pct(mirror, mirror.mean()))
     _print("tail_movement_mv", (tail.max() - tail.min()) * 1e3)
     _print("bias_node_movement_mv", (bias_node.max() - bias_node.min()) * 1e3)
