@@ -16,15 +16,19 @@ START = 0.2e-9
 LATEST = 0.8e-9
 PREAMBLE = [1, 0] * 4
 SKIP = 8
+SETTLING_REPEATS = 13
 
-# one stream: the trim pattern after a short preamble, the PRBS7 after the same preamble, then the trim pattern
-# repeated until the channel runs settled
-TRIM_BITS = PREAMBLE + prbs.TRIM_PATTERN
-PRBS7_BITS = PREAMBLE + prbs.prbs(7)
-RUNNING_REPEATS = 13
-CHANNEL_BITS = TRIM_BITS + PRBS7_BITS + prbs.TRIM_PATTERN * (RUNNING_REPEATS + 2)
-CHANNEL_START = START + len(TRIM_BITS) * PERIOD
-RUNNING_START = CHANNEL_START + (len(PRBS7_BITS) + RUNNING_REPEATS * len(prbs.TRIM_PATTERN)) * PERIOD
+# one stream: the trim pattern repeated until the channel runs settled, the judged repetition and one more, then two
+# periods of the PRBS7, the second judged. Each judged part keeps the SKIP bits before it
+STREAM = PREAMBLE + prbs.TRIM_PATTERN * (SETTLING_REPEATS + 2) + prbs.prbs(7) * 2 + prbs.prbs(7)[:SKIP]
+TRIM_AT = len(PREAMBLE) + SETTLING_REPEATS * len(prbs.TRIM_PATTERN)
+PRBS7_AT = len(PREAMBLE) + (SETTLING_REPEATS + 2) * len(prbs.TRIM_PATTERN) + len(prbs.prbs(7))
+TRIM_BITS = STREAM[TRIM_AT - SKIP:TRIM_AT + len(prbs.TRIM_PATTERN)]
+PRBS7_BITS = STREAM[PRBS7_AT - SKIP:PRBS7_AT + len(prbs.prbs(7))]
+TRIM_START = START + (TRIM_AT - SKIP) * PERIOD
+PRBS7_START = START + (PRBS7_AT - SKIP) * PERIOD
+TRIM_STOP = TRIM_START + len(TRIM_BITS) * PERIOD + LATEST + 50e-12
+PRBS7_STOP = PRBS7_START + len(PRBS7_BITS) * PERIOD + LATEST + 50e-12
 
 MOD_TARGET, BIAS_TARGET = 4.0e-3, 6.0e-3
 MOD_NOMINAL, BIAS_NOMINAL = 40, 25
@@ -89,7 +93,7 @@ def deck(root, folder, saves, corner_vdd, corner_vddh):
         "riref iref 0 10meg",
         *codes,
         "* 50 ohm a side, 400 mVppd open circuit, board capacitors",
-        *source_lines(CHANNEL_BITS),
+        *source_lines(STREAM),
         DUT,
         "xvcsel out 0 vcsel vf_offset={vf_offset}",
         ".save " + " ".join(sorted(saves)),
@@ -122,13 +126,13 @@ class Channel:
         self.session.command("reset")
         # reset brings back the header's temperature
         self.session.command(f"option temp={temp}")
-        self.session.command(f"tran 2p {stop or START + len(TRIM_BITS) * PERIOD + LATEST + 50e-12}")
+        self.session.command(f"tran 2p {stop or TRIM_STOP}")
         self.runs += 1
         return self.session.vector("time"), self.session.vector(JUNCTION)
 
     def trim_eye(self, mod, bias, temp, vdd, vddh, vf_offset=0.0):
         time, current = self.run(mod, bias, temp, vdd, vddh, vf_offset)
-        found = eye.eye_centre(time, current, TRIM_BITS, PERIOD, START, SKIP, LATEST)
+        found = eye.eye_centre(time, current, TRIM_BITS, PERIOD, TRIM_START, SKIP, LATEST)
         self.points.append((mod, bias, temp, vdd, vddh, vf_offset, found.amplitude * 1e3, found.mean * 1e3))
         return found
 
@@ -150,20 +154,11 @@ class Channel:
             raise SystemExit(f"trim at corner {os.environ.get('SIGNOFF_CORNER', '?')}: {error}")
         return mod, bias
 
-    def running_eye(self, mod, bias):
-        """Trim-pattern eye at 27 C and nominal supplies, on a repetition after more than 40 ns of data."""
-        stop = RUNNING_START + len(prbs.TRIM_PATTERN) * PERIOD + LATEST + 50e-12
-        time, current = self.run(mod, bias, stop=stop, **NOMINAL)
-        bits = prbs.TRIM_PATTERN[-SKIP:] + prbs.TRIM_PATTERN
-        return eye.eye_centre(time, current, bits, PERIOD, RUNNING_START - SKIP * PERIOD, SKIP, LATEST)
-
     def long_runs(self, mod, bias, temp, vdd, vddh):
         """Settled amplitude of the PRBS7's runs of five and more."""
-        bits = PRBS7_BITS
-        stop = CHANNEL_START + len(bits) * PERIOD + LATEST + 50e-12
-        time, current = self.run(mod, bias, temp, vdd, vddh, stop=stop)
-        found = eye.eye_centre(time, current, bits, PERIOD, CHANNEL_START, SKIP, LATEST)
-        return settled.settled(time, current, bits, PERIOD, CHANNEL_START, found.delay, SKIP).amplitude
+        time, current = self.run(mod, bias, temp, vdd, vddh, stop=PRBS7_STOP)
+        found = eye.eye_centre(time, current, PRBS7_BITS, PERIOD, PRBS7_START, SKIP, LATEST)
+        return settled.settled(time, current, PRBS7_BITS, PERIOD, PRBS7_START, found.delay, SKIP).amplitude
 
     def gate_swing(self, mod, bias, temp, vdd, vddh):
         """Settled swing and peak-to-peak excursion of the out switch's gate over the trim pattern.
@@ -173,9 +168,9 @@ class Channel:
         """
         time, _ = self.run(mod, bias, temp, vdd, vddh)
         gate = -self.session.vector(GATE)
-        found = eye.eye_centre(time, gate, TRIM_BITS, PERIOD, START, SKIP, LATEST)
-        levels = settled.settled(time, gate, TRIM_BITS, PERIOD, START, found.delay, SKIP)
-        judged = gate[time >= START + SKIP * PERIOD]
+        found = eye.eye_centre(time, gate, TRIM_BITS, PERIOD, TRIM_START, SKIP, LATEST)
+        levels = settled.settled(time, gate, TRIM_BITS, PERIOD, TRIM_START, found.delay, SKIP)
+        judged = gate[time >= TRIM_START + SKIP * PERIOD]
         return levels.amplitude, float(judged.max() - judged.min())
 
 
@@ -217,12 +212,12 @@ def _print_codes(mod, bias):
     _print("bias_code", bias)
 
 
-def write_junction(folder, time, current, found, bits):
-    """The PRBS7 part of the junction current on a 1 ps grid, in float32, for the datasheet's eye plot."""
-    grid = np.arange(CHANNEL_START, min(time[-1], CHANNEL_START + len(bits) * PERIOD + LATEST), SAMPLE_STEP)
+def write_junction(folder, time, current, found):
+    """The judged PRBS7 part of the junction current on a 1 ps grid, in float32, for the datasheet's eye plot."""
+    grid = np.arange(PRBS7_START, min(time[-1], PRBS7_START + len(PRBS7_BITS) * PERIOD + LATEST), SAMPLE_STEP)
     np.savez_compressed(folder / "junction.npz", time=grid.astype(np.float32),
                         current=np.interp(grid, time, current).astype(np.float32), delay=found.delay,
-                        period=PERIOD, start=CHANNEL_START, skip=SKIP, bits=np.asarray(bits, np.int8))
+                        period=PERIOD, start=PRBS7_START, skip=SKIP, bits=np.asarray(PRBS7_BITS, np.int8))
 
 
 def channel(root, folder):
@@ -230,12 +225,10 @@ def channel(root, folder):
     given = fixed_codes()
     mod, bias = given or bench.trim()
     temp, vdd, vddh = conditions()
-    bits = PRBS7_BITS
-    stop = CHANNEL_START + len(bits) * PERIOD + LATEST + 50e-12
-    time, current = bench.run(mod, bias, temp, vdd, vddh, stop=stop)
-    found = eye.eye_centre(time, current, bits, PERIOD, CHANNEL_START, SKIP, LATEST)
-    spread = eye.jitter(time, current, found, bits, PERIOD, CHANNEL_START, SKIP)
-    window = time >= CHANNEL_START + SKIP * PERIOD
+    time, current = bench.run(mod, bias, temp, vdd, vddh, stop=PRBS7_STOP)
+    found = eye.eye_centre(time, current, PRBS7_BITS, PERIOD, PRBS7_START, SKIP, LATEST)
+    spread = eye.jitter(time, current, found, PRBS7_BITS, PERIOD, PRBS7_START, SKIP)
+    window = time >= PRBS7_START + SKIP * PERIOD
     average = lambda values: np.trapezoid(values[window], time[window]) / (time[window][-1] - time[window][0])
 
     # power split: the out share is vddh times the mean junction current, the rest of vddh stays inside
@@ -247,8 +240,8 @@ def channel(root, folder):
     worst, device, pair = netlist.stress(bench.devices, bench.session.vector)
 
     # what sets the modulation: the settled long runs against the eye centre of the trim pattern
-    runs = settled.settled(time, current, bits, PERIOD, CHANNEL_START, found.delay, SKIP)
-    pattern = eye.eye_centre(time, current, TRIM_BITS, PERIOD, START, SKIP, LATEST)
+    runs = settled.settled(time, current, PRBS7_BITS, PERIOD, PRBS7_START, found.delay, SKIP)
+    pattern = eye.eye_centre(time, current, TRIM_BITS, PERIOD, TRIM_START, SKIP, LATEST)
     mirror = bench.session.vector(BIAS_MIRROR)[window]
     tail = bench.session.vector(TAIL)[window]
     bias_node = bench.session.vector(BIAS_NODE)[window]
@@ -263,7 +256,7 @@ def channel(root, folder):
         for code in EYE_STEP_CODES:
             bench.trim_eye(code, BIAS_NOMINAL, **NOMINAL)
     eye_step = pattern_step(bench.points, EYE_STEP_CODES)
-    running = bench.running_eye(mod, bias)
+    running = bench.trim_eye(mod, bias, **NOMINAL)
 
     print(f"worst lv pair: {device} {pair}")
     _print("errors", found.errors)
@@ -297,7 +290,7 @@ def channel(root, folder):
     _print("tail_movement_mv", (tail.max() - tail.min()) * 1e3)
     _print("bias_node_movement_mv", (bias_node.max() - bias_node.min()) * 1e3)
     _print_codes(mod, bias)
-    write_junction(folder, time, current, found, bits)
+    write_junction(folder, time, current, found)
     bench.write_points()
 
 

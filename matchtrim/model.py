@@ -13,14 +13,16 @@ from pathlib import Path
 import numpy as np
 
 from . import eye, figures, fit, prbs, raw
-from .bench import DUT, LATEST, PERIOD, PREAMBLE, SKIP, START, environment, source_lines
+from .bench import (DUT, LATEST, PERIOD, PREAMBLE, PRBS7_BITS, PRBS7_START, SETTLING_REPEATS, SKIP, START, STREAM, environment,
+                    source_lines)
 from .session import FATAL
 
 MOD_CODE, BIAS_CODE = 40, 25
 INPUT_CURRENT = 1e-3
 PINS = "inp inn out iref mod0 mod1 mod2 mod3 mod4 mod5 bias0 bias1 bias2 bias3 bias4 bias5 vdd vddh"
-STEP_BITS = PREAMBLE + [1] * 10 + [0] * 10 + [1, 0, 1, 1, 0, 0, 1, 1, 1, 0, 0, 0] + [1] * 10 + [0] * 10
-PRBS7_BITS = PREAMBLE + prbs.prbs(7)
+# the steps follow the trim pattern's settling repetitions, so the fit sees the running channel
+SETTLING_BITS = PREAMBLE + prbs.TRIM_PATTERN * SETTLING_REPEATS
+STEP_BITS = SETTLING_BITS + [1] * 10 + [0] * 10 + [1, 0, 1, 1, 0, 0, 1, 1, 1, 0, 0, 0] + [1] * 10 + [0] * 10
 
 JUNCTION = "i(v.xvcsel.vjunction)"
 LA = ("v(xdut.la_p)", "v(xdut.la_n)")
@@ -191,7 +193,7 @@ def characterise(corner):
         f".tran 2p {START + len(STEP_BITS) * PERIOD + 0.3e-9}",
         ".save " + " ".join(["v(inp)", "v(inn)", *LA, *GATES, "v(out)", "i(vsense)"])])
     time = step["time"]
-    window = time >= START + len(PREAMBLE) * PERIOD
+    window = time >= START + len(SETTLING_BITS) * PERIOD
     time = time[window]
     pins = (step["v(inp)"] - step["v(inn)"])[window]
     amplifier = (step[LA[0]] - step[LA[1]])[window]
@@ -228,17 +230,18 @@ def model_lines(parameters):
             f".model laser_driver_fitted laser_driver {values}"]
 
 
-def prbs_run(corner, name, bits, parameters=None, osdi=None):
-    """Eye of the junction current over a pattern, on the transistors or on the fitted model."""
+def prbs_run(corner, name, stream, bits, start, parameters=None, osdi=None):
+    """Eye of the junction current over the bits of a stream that leave the source from `start`, on the transistors
+    or on the fitted model."""
     lines = corner.lines(f"model bench: {name}", transistors=parameters is None)
     if parameters is not None:
         lines += model_lines(parameters)
-    lines += source_lines(bits) + [DUT, "xvcsel out 0 vcsel vf_offset=0",
-                                   f".tran 2p {START + len(bits) * PERIOD + LATEST + 50e-12}", f".save {JUNCTION}"]
+    lines += source_lines(stream) + [DUT, "xvcsel out 0 vcsel vf_offset=0",
+                                     f".tran 2p {start + len(bits) * PERIOD + LATEST + 50e-12}", f".save {JUNCTION}"]
     vectors = corner.simulate(name, lines, osdi)
     time, current = vectors["time"], vectors[JUNCTION]
-    found = eye.eye_centre(time, current, bits, PERIOD, START, SKIP, LATEST)
-    return found, eye.jitter(time, current, found, bits, PERIOD, START, SKIP)
+    found = eye.eye_centre(time, current, bits, PERIOD, start, SKIP, LATEST)
+    return found, eye.jitter(time, current, found, bits, PERIOD, start, SKIP)
 
 
 def _print(name, value, source=None):
@@ -263,7 +266,8 @@ def prbs15(root, corner, path):
     try:
         osdi = compile_model(root, corner.folder)
         parameters = characterise(corner)
-        found, spread = prbs_run(corner, "prbs15_model", PREAMBLE + prbs.prbs(15), parameters, osdi)
+        bits = PREAMBLE + prbs.prbs(15)
+        found, spread = prbs_run(corner, "prbs15_model", bits, bits, START, parameters, osdi)
     except (SystemExit, ValueError, RuntimeError) as error:
         record(path, {"corner": name, "status": "failed", "note": str(error).replace("\n", " ")[:300]})
         raise SystemExit(f"PRBS15 at {name}: {error}")
@@ -317,8 +321,8 @@ def main(argv):
     for name, value in sorted(parameters.items()):
         print(f"model parameter {name}: {value:.6g}")
 
-    model_eye, model_jitter = prbs_run(corner, "prbs7_model", PRBS7_BITS, parameters, osdi)
-    transistor_eye, transistor_jitter = prbs_run(corner, "prbs7_transistors", PRBS7_BITS)
+    model_eye, model_jitter = prbs_run(corner, "prbs7_model", STREAM, PRBS7_BITS, PRBS7_START, parameters, osdi)
+    transistor_eye, transistor_jitter = prbs_run(corner, "prbs7_transistors", STREAM, PRBS7_BITS, PRBS7_START)
     print(f"codes: mod {MOD_CODE}, bias {BIAS_CODE}")
     _print("transistor_amplitude_ma", transistor_eye.amplitude * 1e3, "transistors")
     _print("model_amplitude_ma", model_eye.amplitude * 1e3, "model")
