@@ -333,8 +333,19 @@ def supply_order(root, folder):
     _print("lv_stress_v", worst)
 
 
+def dac_writes(root, folder):
+    """Post script of the modulation DAC's code-write deck: the largest lv stress in the DAC and the reference."""
+    texts = [Path(environment("netlist")).read_text(), (root / "build/xschem/reference.spice").read_text(),
+             (root / "benches/mod_dac_writes.spice").read_text()]
+    vectors = raw.read(folder / "mod_dac_writes.raw")
+    worst, device, pair = netlist.stress(netlist.devices(*netlist.parse(*texts)), raw.voltage(vectors))
+    print(f"worst lv pair: {device} {pair}")
+    _print("lv_stress_v", worst)
+
+
 def main(argv):
-    benches = {"channel": channel, "trim": trimmed, "flatness": flatness, "supply_order": supply_order}
+    benches = {"channel": channel, "trim": trimmed, "flatness": flatness, "supply_order": supply_order,
+               "dac_writes": dac_writes}
     if len(argv) != 2 or argv[1] not in benches:
         raise SystemExit(f"usage: python3 -m matchtrim.bench {{{','.join(benches)}}}")
     root, folder = Path.cwd(), Path(environment("dir"))

@@ -59,3 +59,50 @@ def test_runs_cover_the_latest_delay():
     assert bench.TRIM_STOP >= bench.TRIM_START + len(bench.TRIM_BITS) * bench.PERIOD + bench.LATEST
     assert bench.PRBS7_STOP >= bench.PRBS7_START + len(bench.PRBS7_BITS) * bench.PERIOD + bench.LATEST
     assert bench.TRIM_STOP < bench.PRBS7_START
+
+
+def write_raw(path, vectors):
+    names = list(vectors)
+    points = len(vectors[names[0]])
+    lines = ["Title: * writes", "Plotname: Transient Analysis", "Flags: real", f"No. Variables: {len(names)}",
+             f"No. Points: {points}", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    lines.append("Values:")
+    for point in range(points):
+        lines += [f" {point}\t{vectors[names[0]][point]}"] + [f"\t{vectors[name][point]}" for name in names[1:]]
+    path.write_text("\n".join(lines) + "\n")
+
+
+@pytest.fixture
+def writes_run(tmp_path, monkeypatch):
+    (tmp_path / "build/xschem").mkdir(parents=True)
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "build/xschem/reference.spice").write_text(".subckt reference out vss\nxm1 out out stack vss sg13_lv_nmos w=1u l=1u\n.ends\n")
+    (tmp_path / "benches/mod_dac_writes.spice").write_text("* writes\nxdut gate 0 mod_dac\nxref ref 0 reference\n")
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt mod_dac gate vss\nx1 sum gate tap vss sg13_lv_nmos w=5u l=0.13u\n.ends\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(cells))
+    return tmp_path
+
+
+@pytest.mark.parametrize("gate, reference, worst", [(1.47, 1.0, "xdut.x1 bg"), (1.0, 1.3, "xref.xm1 bd")])
+def test_dac_writes_takes_the_worst_device_of_the_run(writes_run, capsys, gate, reference, worst):
+    write_raw(writes_run / "mod_dac_writes.raw", {"time": [0, 1e-9, 2e-9], "v(gate)": [0, gate, 1.1],
+                                                 "v(xdut.sum)": [0.3, 0.3, 0.3], "v(xdut.tap)": [0.1, 0.1, 0.1],
+                                                 "v(ref)": [0.5, reference, 0.5], "v(xref.stack)": [0, 0, 0]})
+    bench.dac_writes(writes_run, writes_run)
+    printed = capsys.readouterr().out
+    assert f"worst lv pair: {worst}" in printed
+    assert f"lv_stress_v = {max(gate, reference):g}" in printed
+
+
+def test_dac_writes_without_a_terminal_fails(writes_run):
+    write_raw(writes_run / "mod_dac_writes.raw", {"time": [0, 1e-9], "v(gate)": [0, 1.2], "v(xdut.sum)": [0, 0],
+                                                 "v(ref)": [0, 0], "v(xref.stack)": [0, 0]})
+    with pytest.raises(KeyError):
+        bench.dac_writes(writes_run, writes_run)
+
+
+def test_dac_writes_without_its_raw_file_fails(writes_run):
+    with pytest.raises(FileNotFoundError):
+        bench.dac_writes(writes_run, writes_run)
