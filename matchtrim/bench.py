@@ -337,8 +337,11 @@ def dac_writes(root, folder):
     """Post script of the modulation DAC's code-write deck: the largest lv stress in the DAC and the reference."""
     texts = [Path(environment("netlist")).read_text(), (root / "build/xschem/reference.spice").read_text(),
              (root / "benches/mod_dac_writes.spice").read_text()]
+    subcircuits, top = netlist.parse(*texts)
+    # the host's buffers are the kit's cells at their own supply, not part of the IP
+    top = [instance for instance in top if instance.model in ("mod_dac", "reference")]
     vectors = raw.read(folder / "mod_dac_writes.raw")
-    worst, device, pair = netlist.stress(netlist.devices(*netlist.parse(*texts)), raw.voltage(vectors))
+    worst, device, pair = netlist.stress(netlist.devices(subcircuits, top), raw.voltage(vectors))
     print(f"worst lv pair: {device} {pair}")
     _print("lv_stress_v", worst)
 

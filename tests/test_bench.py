@@ -78,9 +78,10 @@ def writes_run(tmp_path, monkeypatch):
     (tmp_path / "build/xschem").mkdir(parents=True)
     (tmp_path / "benches").mkdir()
     (tmp_path / "build/xschem/reference.spice").write_text(".subckt reference out vss\nxm1 out out stack vss sg13_lv_nmos w=1u l=1u\n.ends\n")
-    (tmp_path / "benches/mod_dac_writes.spice").write_text("* writes\nxdut gate 0 mod_dac\nxref ref 0 reference\n")
+    (tmp_path / "benches/mod_dac_writes.spice").write_text("* writes\nxbuffer0 gate in 0 buffer\nxdut gate 0 mod_dac\nxref ref 0 reference\n")
     cells = tmp_path / "cells.spice"
-    cells.write_text(".subckt mod_dac gate vss\nx1 sum gate tap vss sg13_lv_nmos w=5u l=0.13u\n.ends\n")
+    cells.write_text(".subckt mod_dac gate vss\nx1 sum gate tap vss sg13_lv_nmos w=5u l=0.13u\n.ends\n"
+                     ".subckt buffer out in vss\nxp out in vss vss sg13_lv_pmos w=1u l=0.13u\n.ends\n")
     monkeypatch.setenv("SIGNOFF_NETLIST", str(cells))
     return tmp_path
 
@@ -89,7 +90,8 @@ def writes_run(tmp_path, monkeypatch):
 def test_dac_writes_takes_the_worst_device_of_the_run(writes_run, capsys, gate, reference, worst):
     write_raw(writes_run / "mod_dac_writes.raw", {"time": [0, 1e-9, 2e-9], "v(gate)": [0, gate, 1.1],
                                                  "v(xdut.sum)": [0.3, 0.3, 0.3], "v(xdut.tap)": [0.1, 0.1, 0.1],
-                                                 "v(ref)": [0.5, reference, 0.5], "v(xref.stack)": [0, 0, 0]})
+                                                 "v(ref)": [0.5, reference, 0.5], "v(xref.stack)": [0, 0, 0],
+                                                 "v(in)": [2.0, 2.0, 2.0]})
     bench.dac_writes(writes_run, writes_run)
     printed = capsys.readouterr().out
     assert f"worst lv pair: {worst}" in printed
