@@ -334,10 +334,10 @@ Layout
      - Size
      - Drawn by
    * - output_driver
-     - 182 x 193 um
+     - 241 x 220 um
      - KLayout script, kit PCells
    * - mod_dac
-     - 175 x 171 um
+     - 175 x 179 um
      - KLayout script, kit PCells
 
 .. figure:: output_driver_layout.png
@@ -348,7 +348,7 @@ Layout
 .. figure:: mod_dac_layout.png
 
    Modulation DAC layout. The 63 units are one device each in a common-centroid array of three rows with a ring of
-   dummies, and every bit's centroid is at the array centre.
+   dummies, and every bit's centroid is at the array centre. A vss shield runs between neighbouring bit-gate lines.
 
 The bias DAC, the reference, the input receiver and the limiting amplifier have no layout yet and are simulated
 from their schematics.

@@ -984,3 +984,20 @@ pattern, which counts the feed-forward's kick on each edge (0.72 and 0.61 V at -
 swings of 0.62 and 0.52 V). The swing held by the loop is the settled one, so ``swing_change_pct`` now takes the
 gate's levels from the fifth bit of each run on, at the gate's own eye centre, and the bench prints the peak-to-peak
 excursions beside it.
+
+Code writes and settling
+========================
+
+Bit-gate lines of the modulation DAC
+------------------------------------
+In the drawn DAC the six bit-gate lines ran side by side at 0.6 um pitch on Metal2 in each array row and at 0.7 um on
+their Metal3 spines, with 32 to 36 fF between neighbours against 3.4 to 23 fF to vss (extracted). A gate at vdd is
+held only through its pin's 2 kohm rppd, so a neighbour written high within a few hundred ps lifted it. With every
+pin driven by the kit's sg13g2_buf_2 from 100 ps input edges (``benches/mod_dac_writes.spice`` on the extracted DAC
+with the reference block), the write from 42 to 63 put 1.46 V between a unit switch's gate and bulk at tt. The gate
+tracks and spines now sit at 1.0 um pitch with a vss shield between neighbours, the Metal2 shields tied to the left
+vss bar and the Metal3 ones to the bottom bar. The array rows grew from 16.3 to 18.3 um and the DAC from 171 to
+179 um in height. Neighbours now couple 1.2 to 4.6 fF, each gate has 47 to 99 fF to vss, and the writes read 1.13,
+1.07 and 1.19 V at tt, ss and ff (``signoff run signoff/mod_dac.toml``). The output current, step and DNL rows did
+not move. The buffers' own output PMOS sees 1.29 V from bulk to drain at ff, because a buffer's output dips 30 mV
+under ground at its own edge, so the row judges the DAC and the reference block alone.

@@ -518,3 +518,22 @@ are on the pending list or not yet built.
      - A smaller pre-driver pair needs more gate-source voltage than its tail can give at ss.
      - The pair stays 240 um; the tail is 2500u/0.3u.
      - Output driver row ``tail_margin``.
+
+Later findings
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 40 30 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - CW1
+     - high
+     - A code write from CMOS buffers lifted a unit switch's gate held at vdd to 1.46 V from its bulk at tt, through
+       32 to 36 fF between neighbouring gate lines.
+     - vss shields between the gate lines.
+     - DAC row ``lv_stress_writes``.

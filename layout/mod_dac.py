@@ -148,11 +148,14 @@ def output_map(rows):
 # unit tile geometry, from the bottom of the source activ
 TILE_PITCH = 2.4
 TRACK = 0.6
+# gate tracks and spines leave room for a vss shield between neighbours: a gate held at vdd through its pin
+# resistor is otherwise lifted past the lv limit when the bit beside it is written high
+GATE_PITCH = 1.0
 GATE_TRACK0 = 6.1
 TAP_TRACK0 = -1.07
 SUM_TRACK = (-5.4, -4.5)
 PTAP_Y = -6.5
-ROW_PITCH = 16.3
+ROW_PITCH = 18.3
 ARRAY_X0 = 0.5
 
 
@@ -181,7 +184,7 @@ def tile(x, y, bit):
     via(1, x + 1.06, tap_y)
     box(METAL[1], x + 1.41, y + SUM_TRACK[0] + 0.2, x + 1.67, y + 0.2)
     vias(1, x + 1.41, y + SUM_TRACK[0] + 0.2, x + 1.67, y + SUM_TRACK[1] - 0.2)
-    gate_y = y + GATE_TRACK0 + TRACK * bit
+    gate_y = y + GATE_TRACK0 + GATE_PITCH * bit
     box(METAL[1], x + 1.155, y + 5.32, x + 1.415, gate_y + 0.155)
     via(1, x + 1.285, gate_y)
 
@@ -193,7 +196,7 @@ tap_spine = [-0.9 - 0.7 * k for k in range(6)]
 vss_bar = (-6.2, -5.2)
 sum_spine = (array_right + 1.0, array_right + 4.0)
 nunit_spine = sum_spine[1] + 0.6
-gate_spine = [nunit_spine + 0.9 + 0.7 * k for k in range(6)]
+gate_spine = [nunit_spine + 0.9 + GATE_PITCH * k for k in range(6)]
 
 for r, y in enumerate(rows_y):
     live = 0 < r <= ROWS
@@ -211,9 +214,15 @@ for r, y in enumerate(rows_y):
         tap_y = y + TAP_TRACK0 - TRACK * k
         box(METAL[2], tap_spine[k] - 0.15, tap_y - 0.13, array_right, tap_y + 0.13)
         via(2, tap_spine[k], tap_y)
-        gate_y = y + GATE_TRACK0 + TRACK * k
+        gate_y = y + GATE_TRACK0 + GATE_PITCH * k
         box(METAL[2], ARRAY_X0, gate_y - 0.13, gate_spine[k] + 0.15, gate_y + 0.13)
         via(2, gate_spine[k], gate_y)
+
+    # gate shields, down to the vss bar on the left
+    for k in range(5):
+        shield_y = y + GATE_TRACK0 + GATE_PITCH * (k + 0.5)
+        box(METAL[2], vss_bar[0] + 0.1, shield_y - 0.1, gate_spine[k] + 0.5, shield_y + 0.1)
+        vias(1, vss_bar[0] + 0.1, shield_y - 0.155, vss_bar[1] - 0.1, shield_y + 0.155)
     box(METAL[2], ARRAY_X0, y + SUM_TRACK[0], sum_spine[1], y + SUM_TRACK[1])
     vias(2, sum_spine[0], y + SUM_TRACK[0], sum_spine[1], y + SUM_TRACK[1])
 
@@ -239,6 +248,12 @@ for k in range(6):
     box(METAL[2], gate_spine[k] - 0.15, jog - 0.13, x + 0.25, jog + 0.13)
     via(2, gate_spine[k], jog)
     box(METAL[3], gate_spine[k] - 0.15, rows_y[1] + GATE_TRACK0 - 0.15, gate_spine[k] + 0.15, jog + 0.15)
+    if k < 5:
+        # spine shield, down to the bottom vss bar
+        shield_x = gate_spine[k] + GATE_PITCH / 2
+        box(METAL[3], shield_x - 0.1, RESISTOR_Y0 - 0.85, shield_x + 0.1, jog + 0.3)
+        for level in (1, 2):
+            vias(level, shield_x - 0.2, RESISTOR_Y0 - 0.85, shield_x + 0.2, RESISTOR_Y0 - 0.45)
     pin_y = TOP_RESISTOR_Y0 + 3.73
     via(1, x + 0.25, pin_y + 0.15)
     box(METAL[2], x + 0.095, pin_y, x + 0.405, pin_y + 1.2)

@@ -83,7 +83,8 @@ both temperature ends, and the two loops' step responses:
 The gate bench also prints, at each point, the swing (0.68, 0.66, 0.75, 0.74, 0.59 and 0.54 V in the order above),
 the gate's 10 to 90% edges (96 to 143 ps), the main path's delay from the gate crossing to the out cascode's source
 (21 to 32 ps), the on switch's drop at 5.2 mA (0.08 to 0.11 V) and its gate-drain and gate-well voltages (at most 1.09
-and 1.17 V). `signoff/mod_dac.toml` judges the DAC (output at code 40, step per code, DNL at code 32), and the bias
+and 1.17 V). `signoff/mod_dac.toml` judges the DAC (output at code 40, step per code, DNL at code 32, and the lv stress while
+codes are written through the kit's sg13g2_buf_2, 1.13, 1.07 and 1.19 V at tt, ss and ff), and the bias
 DAC, which stays a schematic, has `signoff/bias_dac.toml` of kind models. Each drawn block's configuration carries a
 planted layout fault, caught by LVS. The DAC's carries two circuit faults: bit 5 halved in the schematic alone, caught
 by LVS, and bit 3 given four units instead of eight in the schematic and the layout alike, which LVS passes and the row
@@ -183,10 +184,11 @@ smaller edge share at 27 C and less jitter at tt, but a smaller eye.
 | Block | Size | Picture |
 |---|---|---|
 | output_driver | 241 x 220 um | `doc/output_driver_layout.png` |
-| mod_dac | 175 x 171 um | `doc/mod_dac_layout.png` |
+| mod_dac | 175 x 179 um | `doc/mod_dac_layout.png` |
 
 The DAC's 63 units are one device each, in a common-centroid array of three rows with a ring of dummies, every bit's
-centroid at the array centre and the unit diode's four fingers around bit 0. The output mirror's diode and mirror
+centroid at the array centre and the unit diode's four fingers around bit 0. The bit-gate lines run on Metal2 along
+the rows and on Metal3 up to their pin resistors, with a vss shield between neighbours. The output mirror's diode and mirror
 units are interleaved point-symmetrically with dummies. In the output driver the switch pair and the pre-driver pair
 are interdigitated (ABBA), the steering cascodes are a mirrored pair with dummy fingers, the pre-driver loads are split
 in halves, and the two feed-forward capacitors are mirrored with their top plates crossed. The replica half's pair
