@@ -192,9 +192,10 @@ optical power at the receiver) while it sends the trim pattern. The codes are th
 supply. Because the trim sees the die, it removes the die's mismatch as well as its process corner. The testbenches
 run the same procedure on the simulated channel, in one ngspice session so that it sees one mismatch draw:
 
-1. With the bias code at 25, the trim pattern is sent. It is 32 bits with runs of one to five bits and equal numbers
-   of ones and zeros, after eight bits of 1010.
-2. The modulation amplitude is measured at the eye centre at mod codes 32 and 48. The eye centre is the sampling
+1. With the bias code at 25, the trim pattern is sent repeatedly. It is 32 bits with runs of one to five bits and
+   equal numbers of ones and zeros.
+2. The modulation amplitude is measured at the eye centre at mod codes 32 and 48, once the channel has settled. The
+   testbenches start from the operating point and judge the pattern's 14th repetition, 42.4 ns after the data starts. The eye centre is the sampling
    phase, common to all bits, at which the vertical eye is largest, and the amplitude is the mean junction current at
    the centres of ones minus that at the centres of zeros.
 3. The code for 4 mA is interpolated and measured, and secant steps refine it until two measured neighbouring codes
@@ -217,24 +218,26 @@ The codes found in the sign-off run (output driver and modulation DAC extracted,
      - Mismatch samples, mod
      - Mismatch samples, bias
    * - tt
-     - 31, 22
-     - 29 to 31
-     - 21 to 24
+     - 38, 20
+     - 34 to 38
+     - 20 to 22
    * - ss
-     - 27, 25
-     - 22 to 26
-     - 25 to 29
+     - 29, 25
+     - 21 to 30
+     - 24 to 30
    * - ff
-     - 44, 16
-     - 40 to 50
-     - 15 to 18
+     - 50, 15
+     - 44 to 60
+     - 14 to 17
 
 Electrical characteristics
 ==========================
 
-The table comes from signoff run signoff/laser_driver.toml on the working tree of the commit "Gate drive with a swing
-loop and an off-level regulator", which every figure in this document names as "the sign-off run". The channel runs PRBS7 at 10 Gb/s from 200 mVppd at the
-pins with the codes trimmed at 27 C for the corner, then measures at the corner. The trim rows run both temperature
+The table comes from signoff run signoff/laser_driver.toml on the commit "Benches judge the running channel", which
+every figure in this document names as "the sign-off run". The channel runs PRBS7 at 10 Gb/s from 200 mVppd at the
+pins with the codes trimmed at 27 C for the corner, then measures at the corner. Every eye is judged on the running
+channel, the trim pattern on its 14th repetition and the PRBS7 on its second period after 15 repetitions of the trim
+pattern. The trim rows run both temperature
 ends and both vddh ends at each corner with three fixed-seed mismatch samples, and take the value farthest from the
 target over Vf of 1.6, 1.85 and 2.3 V. The flatness rows sweep the forward voltage at ss and 3.15 V at -20, 27 and
 85 C. The untrimmed rows use codes 40 and 25. Stretch rows and reported rows gate nothing, and a row that is not run
@@ -251,12 +254,12 @@ Eye
 
 .. figure:: datasheet_eye.png
 
-   PRBS7 eye of the junction current at tt, ss and ff, one UI either side of the eye centre, after the first eight
-   bits. Signoff run signoff/laser_driver.toml, channel bench, output driver and modulation DAC extracted, the other
+   PRBS7 eye of the junction current at tt, ss and ff, one UI either side of the eye centre, over the second PRBS7
+   period from its ninth bit. Signoff run signoff/laser_driver.toml, channel bench, output driver and modulation DAC extracted, the other
    blocks schematic.
 
-The eye is open to 2.8 mA at ff only (2.97 mA). At tt and ss it is 2.68 and 2.32 mA with 23.9 and 27.3 ps of
-data-dependent jitter, because the front end's slow edges leave the gates crossing where both switches are weak.
+The eye is open to 2.8 mA at tt and ff (2.99 and 2.88 mA, with 19.2 and 16.4 ps of data-dependent jitter). At ss it
+is 2.45 mA with 24.7 ps, because the front end's slow edges leave the gates crossing where both switches are weak.
 
 Modulation and bias
 -------------------
@@ -274,8 +277,8 @@ Modulation and bias
    and mismatch sample, with the ±5% band shaded. Signoff run signoff/laser_driver.toml, trim bench, output driver
    and modulation DAC extracted, the other blocks schematic.
 
-The bias after trim holds 5.70 to 6.16 mA. The modulation after trim moves with temperature, because the front end
-does not switch the pre-driver fully when hot and the settled amplitude drifts, and spans 3.00 to 4.45 mA.
+The bias after trim holds 5.75 to 6.20 mA. The modulation after trim moves with temperature, because the front end
+does not switch the pre-driver fully when hot and the settled amplitude drifts, and spans 3.04 to 4.36 mA.
 
 Forward voltage
 ---------------
@@ -287,7 +290,7 @@ Forward voltage
    extracted, the other blocks schematic.
 
 The amplitude falls as the forward voltage rises, because the 250 um out cascode nears the edge of saturation at ss.
-Over 1.6 to 2.3 V it moves 9.5 to 11.6%. At DC the out current in the one state falls only 1.5% over the same range
+Over 1.6 to 2.3 V it moves 9.4 to 11.2%. At DC the out current in the one state falls only 1.5% over the same range
 at ss and 85 C (compliance sweep of the model bench in the sign-off run), so most of the loss is the main path slowing
 near the knee rather than lost current.
 
@@ -311,17 +314,17 @@ blocks schematic).
    * - Part
      - Power at tt (mW)
    * - vdd domain
-     - 17.6
+     - 17.4
    * - vddh, current through out
-     - 20.1
+     - 19.9
    * - vddh, the rest (pre-driver and its loops, DACs, reference side, keep-alives, dummy load)
-     - 83.8
+     - 85.4
    * - total
-     - 121.4
+     - 122.8
 
 The out share is vddh times the mean junction current over the PRBS7 run. The VCSEL with its series resistance
 dissipates about half of it, and the output stage's cascodes the rest. The row is judged at tt alone. In the sign-off
-run the channel draws 112.3 mW at ss and 132.1 mW at ff.
+run the channel draws 112.8 mW at ss and 133.0 mW at ff.
 
 Layout
 ======
@@ -399,8 +402,9 @@ The model bench fits every parameter at the corner being judged, on the netlists
 and modulation DAC extracted): the channel's DC transfer from a differential current at the pins gives the
 termination, both limiters, the steering curve and the keep-alive; a sweep of the out voltage gives the knee; both
 DACs with each bit alone give the counts and the compression; an AC run gives the out capacitance; and a step pattern
-through the channel gives each block's time constant from its own input to its own output. The model and the
-transistors then run the same PRBS7 at codes 40 and 25.
+through the channel, after the trim patterns that the channel bench sends, gives each block's time constant from its
+own input to its own output. The model and the transistors then run the channel bench's stream at codes 40 and 25 and
+are judged on the same PRBS7 period.
 
 .. list-table::
    :header-rows: 1
@@ -411,31 +415,31 @@ transistors then run the same PRBS7 at codes 40 and 25.
      - ss
      - ff
    * - eye-centre amplitude, model (mA)
-     - 3.97
-     - 3.70
-     - 3.85
+     - 4.09
+     - 3.91
+     - 3.95
    * - eye-centre amplitude, transistors (mA)
-     - 3.90
-     - 3.73
-     - 3.88
+     - 4.08
+     - 3.84
+     - 4.00
    * - ``model_agreement``, amplitude error (%), limit 5
-     - 1.88
-     - 0.65
-     - 0.78
+     - 0.14
+     - 1.72
+     - 1.17
    * - mean, model against transistors (mA)
-     - 6.41 / 6.31
-     - 6.33 / 6.26
-     - 6.48 / 6.45
+     - 6.68 / 6.57
+     - 6.61 / 6.53
+     - 6.74 / 6.65
    * - eye height, model against transistors (mA)
-     - 3.52 / 3.21
-     - 2.90 / 2.37
-     - 3.40 / 3.37
+     - 3.59 / 3.05
+     - 3.05 / 2.54
+     - 3.61 / 3.17
    * - DDJ, model against transistors (ps)
-     - 4.2 / 14.6
-     - 5.4 / 21.9
-     - 2.1 / 2.6
+     - 6.0 / 18.8
+     - 7.9 / 20.5
+     - 2.4 / 12.1
 
-The model meets its row at every corner (4.3% at ff the largest), and its mean is within 1.4%. Its eye is more open and its jitter smaller than
+The model meets its row at every corner (1.7% at ss the largest), and its mean is within 1.7%. Its eye is more open and its jitter smaller than
 the transistors', and its compliance knee is static while most of the flatness loss at ss is dynamic, so eye height,
 jitter and flatness are to be taken from the transistors. On the whole PRBS15 the model, fitted the same way at each
 corner, gives an eye height of 3.52, 2.90 and 3.40 mA, 4.2, 5.4 and 2.2 ps of jitter and an amplitude of 3.97, 3.70
@@ -464,40 +468,36 @@ best over the row's corners and conditions.
      - Cause
    * - ``eye_height``
      - at least 2.8 mA
-     - 2.32 mA at ss, 2.68 at tt, 2.97 at ff
+     - 2.45 mA at ss, 2.99 at tt, 2.88 at ff
      - The front end's slow edges leave the gates crossing where both switches are weak.
    * - ``ddj``
      - at most 20 ps
-     - 27.3 ps at ss, 23.9 at tt, 17.6 at ff
+     - 24.7 ps at ss, 19.2 at tt, 16.4 at ff
      - As the eye height.
    * - ``mod_trimmed``
      - 3.8 to 4.2 mA
-     - 3.00 to 4.45 mA, 31 of 36 runs outside
+     - 3.04 to 4.36 mA, 32 of 36 runs outside
      - After a trim at 27 C the eye-centre amplitude over the settled one falls between -20 and 85 C, and the settled
        amplitude drifts, because the front end does not switch the pre-driver fully when hot.
    * - ``flatness``
      - at most 5%
-     - 11.6, 10.2 and 9.5% at ss (85, 27 and -20 C)
+     - 11.2, 10.2 and 9.4% at ss (85, 27 and -20 C)
      - The out cascode needs 0.54 V at ss and 85 C. Wider cascodes met the row but ran the trim out of code at ff.
-   * - ``mod_code_range``
-     - 28 to 52
-     - 27 at ss, 31 at tt, 44 at ff
-     - The feed-forward's share of the eye follows the rppd and MIM corners.
    * - ``edge_share``
      - -5 to 5%
-     - 58.3% at ss and -20 C, -18.3% at ff and 85 C, 2.7 to 27.1% at tt
+     - 56.1% at ss and -20 C, -20.0% at ff and 85 C, -5.8 to 11.4% at tt
      - The feed-forward's charge follows the passive corners, and the main path's speed follows temperature.
    * - ``step_per_code``
      - 90 to 110 uA
-     - 77.3 uA at tt, 66.3 at ss, 82.7 at ff
+     - 86.2 uA at tt, 70.7 at ss, 89.4 at ff
      - The DAC alone gives 98 to 101 uA. The rest is lost to the keep-alive's change and the tail's compression.
    * - ``swing_temperature``
      - at most 3%
-     - 20.7% at ff, 14.0 at tt, 15.8 at ss
+     - 20.4% at ff, 13.8 at tt, 12.2 at ss
      - The front end does not steer the pre-driver's tail fully when hot; the swing loop holds the settled swing
        within 1.3 to 3.0% at tt and ss in the output driver's gate bench.
 
-The stretch rows ``ddj_stretch`` (27.3 ps at ss against 12 ps) and ``flatness_2v5`` (21.0 to 22.4% against 5%) are
+The stretch rows ``ddj_stretch`` (24.7 ps at ss against 12 ps) and ``flatness_2v5`` (20.3 to 21.4% against 5%) are
 missed too and gate nothing. The project's rows ``eye_step_per_code`` and ``amplifier_limits`` and six rows of the output
 driver's own configuration are missed as well (README, Results). The causes and the attempts made are recorded in the
 design notes, in the sections Compliance at the top of the forward-voltage range, Code range across corners and Gate

@@ -988,6 +988,61 @@ excursions beside it.
 Code writes and settling
 ========================
 
+Settling after the data starts
+------------------------------
+Every channel run starts at the operating point with the input at zero difference. When the data starts, the switch
+tail falls about 0.15 V within 4 ns. The off-level regulator's reference, the 60 um switch replica at 0.4 uA, rises
+with each of the tail's peaks and decays slowly between them, and load_top follows it: at tt and codes 31 and 22 it
+read 2.907 V at the start, 2.815 V at 4 ns, 2.795 V at 10 ns and about 2.75 V from 20 ns on. The eye-centre amplitude
+settles with it. The benches judged the first trim pattern, 1.0 to 4.2 ns after the start, and the first PRBS7
+period, so at tt the trim picked codes 31 and 22 from 4.00 mA while the running channel carried 3.72 mA at those
+codes. The channel deck with the trim pattern repeated 18 times and then four PRBS7 periods, at the codes of that trim
+(``signoff sim`` on a scratch bench, output driver and modulation DAC extracted), gave, in mA:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - First pattern
+     - 14th repetition
+     - 17th repetition
+   * - tt, 27 C
+     - 3.998
+     - 3.720
+     - 3.716
+   * - tt, -20 C
+     - 4.091
+     - 3.870
+     - 3.870
+   * - tt, 85 C
+     - 3.519
+     - 3.397
+     - 3.394
+   * - ss supplies, 27 C
+     - 3.866
+     - 3.792
+     - 3.791
+   * - ss, 85 C
+     - 3.705
+     - 3.509
+     - 3.503
+   * - ff supplies, 27 C
+     - 4.022
+     - 3.867
+     - 3.865
+   * - ff, -20 C
+     - 4.417
+     - 4.150
+     - 4.147
+
+The 14th repetition, 42.4 ns after the data starts, lies within 0.17% of the 17th at every point, and the PRBS7's second
+period after the repetitions within 0.15% and 0.3 ps of its fourth. The benches now judge the 14th repetition and the
+second PRBS7 period after 15 repetitions, and the model bench fits its step pattern after 13 repetitions. The trim
+then picks codes 38 and 20 at tt, and the row ``mod_running_trimmed`` reads 4.00, 4.01 and 3.99 mA at tt, ss and ff
+(``signoff run signoff/laser_driver.toml``). A trim-pattern run is 47 ns long and a PRBS7 run 75 ns,
+about nine and four times the earlier runs. The settled amplitude depends on the pattern: at tt the PRBS7 carries 1.7%
+more than the trim pattern at the same codes.
+
 Bit-gate lines of the modulation DAC
 ------------------------------------
 In the drawn DAC the six bit-gate lines ran side by side at 0.6 um pitch on Metal2 in each array row and at 0.7 um on

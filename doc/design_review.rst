@@ -531,6 +531,12 @@ Later findings
      - Failing case
      - Fix
      - Covered by
+   * - RC1
+     - high
+     - Benches judged the first trim pattern 1 to 4 ns after a balanced start; at tt the running channel carried
+       3.72 mA at the trimmed codes.
+     - Every judged pattern follows over 40 ns of data.
+     - Channel row ``mod_running_trimmed``.
    * - CW1
      - high
      - A code write from CMOS buffers lifted a unit switch's gate held at vdd to 1.46 V from its bulk at tt, through

@@ -24,45 +24,47 @@ layouts.
 
 ## Results
 
-The figures below come from `signoff run signoff/laser_driver.toml` on the working tree that became the commit "Gate
-drive with a swing loop and an off-level regulator", with the output driver and the modulation DAC taken from their
-extracted layouts (capacitance only, parallel fingers merged) and the other blocks from their schematics: PRBS7 at
-10 Gb/s, 200 mVppd at the pins, trim to 4 mA and 6 mA at 27 C for each corner, then the run at the corner. The trim
-rows run both temperature ends and both vddh ends at each corner with three fixed-seed mismatch samples. signoff
+The figures below come from `signoff run signoff/laser_driver.toml` on the commit "Benches judge the running
+channel", with the output driver and the modulation DAC taken from their extracted layouts (capacitance only, parallel
+fingers merged) and the other blocks from their schematics: PRBS7 at 10 Gb/s, 200 mVppd at the pins, trim to 4 mA and
+6 mA at 27 C for each corner, then the run at the corner. Every eye is judged on the running channel (see Trim). The
+trim rows run both temperature ends and both vddh ends at each corner with three fixed-seed mismatch samples. signoff
 labels these figures "schematic"; the cell netlist of every run says that output_driver and mod_dac are "extracted by
-the project". The status is signoff's verdict. The previous column gives the same run on the previous gate drive
-(commit d471d4e), and the model column the Verilog-A model's figures from the model bench of the same run, on PRBS7 at
-the fixed codes 40 and 25, beside the transistors' at the same codes.
+the project". The status is signoff's verdict. The previous column gives the same design from the run of the commit
+"Gate drive with a swing loop and an off-level regulator", whose benches judged the first trim pattern and the first
+PRBS7 period after the start, and the model column the Verilog-A model's figures from the model bench, on PRBS7 at the
+fixed codes 40 and 25, beside the transistors' at the same codes.
 
 | Row | Limit | tt | ss | ff | Status | Previous (tt, ss, ff) | Model, codes 40 and 25 (tt, ss, ff) |
 |---|---|---|---|---|---|---|---|
 | function, bit errors | 0 | 0 | 0 | 0 | met | 0, 0, 0 | |
-| eye_height, junction current | ≥ 2.8 mA | 2.68 | 2.32 | 2.97 | not met (met at ff) | 3.20, 2.14, 3.24 | 3.61, 3.05, 3.65 (transistors 3.03, 2.53, 3.11) |
-| ddj | ≤ 20 ps | 23.9 | 27.3 | 17.6 | not met (met at ff) | 13.2, 31.4, 10.4 | 7.0, 8.3, 2.8 (transistors 20.7, 21.4, 16.9) |
-| lv_stress, PRBS7 run | ≤ 1.26 V | 1.14 | 1.11 | 1.19 | met | 1.14, 1.10, 1.19 | |
-| lv_stress_supply_order | ≤ 1.26 V | 1.18 | 1.21 | 1.23 | met | 1.18, 1.13, 1.23 | |
-| power, vdd and vddh | ≤ 130 mW | 121.4 | | | met | 127.7 | |
-| mod_trimmed | 3.8 to 4.2 mA | 3.15 to 4.25 | 3.20 to 4.16 | 3.00 to 4.45 | not met | 3.12 to 4.41, 3.07 to 4.27, 2.88 to 4.45 | |
-| bias_trimmed | 5.7 to 6.3 mA | 5.76 to 6.11 | 5.70 to 6.16 | 5.87 to 6.12 | met, 2 uA over its bound at ss | 5.81 to 6.14, 5.76 to 6.13, 5.80 to 6.08 | |
-| mod_untrimmed (reported) | | 3.68 to 4.81 | 4.03 to 4.78 | 3.18 to 4.43 | | 3.44 to 4.43, 3.83 to 4.71, 2.93 to 4.03 | |
-| bias_untrimmed (reported) | | 6.51 to 6.86 | 6.36 to 6.79 | 6.63 to 6.92 | | 6.32 to 6.68, 6.22 to 6.61, 6.46 to 6.79 | |
-| flatness, 1.6 to 2.3 V, ss at -20, 27, 85 C | ≤ 5% | | 9.5, 10.2, 11.6 | | not met | 10.6, 11.1, 12.4 | not modelled: the model's knee is static, see Model |
-| flatness_2v5 (stretch) | ≤ 5% | | 21.0 to 22.4 | | not met | 23.5 to 23.6 | |
-| model_agreement | ≤ 5% | 2.41 | 0.24 | 4.29 | met | 1.88, 0.65, 0.78 | amplitude 4.11, 3.91, 3.99 mA (transistors 4.21, 3.92, 4.17) |
+| eye_height, junction current | ≥ 2.8 mA | 2.99 | 2.45 | 2.88 | not met (met at tt and ff) | 2.68, 2.32, 2.97 | 3.59, 3.05, 3.61 (transistors 3.05, 2.54, 3.17) |
+| ddj | ≤ 20 ps | 19.2 | 24.7 | 16.4 | not met (met at tt and ff) | 23.9, 27.3, 17.6 | 6.0, 7.9, 2.4 (transistors 18.8, 20.5, 12.1) |
+| lv_stress, PRBS7 run | ≤ 1.26 V | 1.14 | 1.11 | 1.19 | met | 1.14, 1.11, 1.19 | |
+| lv_stress_supply_order | ≤ 1.26 V | 1.18 | 1.21 | 1.23 | met | 1.18, 1.21, 1.23 | |
+| power, vdd and vddh | ≤ 130 mW | 122.8 | | | met | 121.4 | |
+| mod_trimmed | 3.8 to 4.2 mA | 3.22 to 4.27 | 3.10 to 4.15 | 3.04 to 4.36 | not met | 3.15 to 4.25, 3.20 to 4.16, 3.00 to 4.45 | |
+| bias_trimmed | 5.7 to 6.3 mA | 5.82 to 6.12 | 5.75 to 6.12 | 5.88 to 6.20 | met | 5.76 to 6.11, 5.70 to 6.16, 5.87 to 6.12 | |
+| mod_untrimmed (reported) | | 3.58 to 4.49 | 3.89 to 4.73 | 3.12 to 4.16 | | 3.68 to 4.81, 4.03 to 4.78, 3.18 to 4.43 | |
+| bias_untrimmed (reported) | | 6.47 to 6.73 | 6.35 to 6.64 | 6.57 to 6.85 | | 6.51 to 6.86, 6.36 to 6.79, 6.63 to 6.92 | |
+| flatness, 1.6 to 2.3 V, ss at -20, 27, 85 C | ≤ 5% | | 9.4, 10.2, 11.2 | | not met | 9.5, 10.2, 11.6 | not modelled: the model's knee is static, see Model |
+| flatness_2v5 (stretch) | ≤ 5% | | 20.3 to 21.4 | | not met | 21.0 to 22.4 | |
+| model_agreement | ≤ 5% | 0.14 | 1.72 | 1.17 | met | 2.41, 0.24, 4.29 | amplitude 4.09, 3.91, 3.95 mA (transistors 4.08, 3.84, 4.00) |
 
 The project's own rows on the channel bench show whether the DAC sets the modulation:
 
 | Row | Limit | tt | ss | ff | Status | Previous (tt, ss, ff) |
 |---|---|---|---|---|---|---|
-| mod_code_range, trimmed mod code | 28 to 52 | 31 | 27 | 44 | not met at ss | 41, 27, 52 |
-| edge_share, eye centre against settled, -20 and 85 C | ±5% | +27.1, +2.7 | +58.3, +22.2 | -5.0, -18.3 | not met | -9.1 to 4.2, 7.9 to 29.2, -20.1 to -8.7 |
-| step_per_code, settled, codes 38 to 42 | 90 to 110 uA | 77.3 | 66.3 | 82.7 | not met | 64.8, 67.6, 72.7 |
-| eye_step_per_code, eye centre, codes 32 to 48 | ≥ 80 uA | 31.7 | 39.6 | 31.2 | not met | 34.6 at tt (on the landed design, with today's eye centre) |
-| swing_temperature, settled pre-driver swing, -20 against 85 C | ≤ 3% | 14.0 | 15.8 | 20.7 | not met | 14.8, 10.6, 23.1 (peak to peak) |
-| bias_movement, bias DAC output with the data | ≤ 2% | 0.57 | 0.61 | 0.61 | met | 0.62, 0.87, 0.56 |
-| amplifier_limits, gate swing at 150 against 250 mVppd | ≤ 2% | 7.3 | 11.7 | 5.0 | not met | |
+| mod_code_range, trimmed mod code | 28 to 52 | 38 | 29 | 50 | met | 31, 27, 44 |
+| mod_running_trimmed, trim pattern at the trimmed codes, 27 C | 3.8 to 4.2 mA | 4.00 | 4.01 | 3.99 | met | 3.72 at tt |
+| edge_share, eye centre against settled, -20 and 85 C | ±5% | +11.4, -5.8 | +56.1, +22.0 | -10.6, -20.0 | not met | +27.1, +2.7, +58.3, +22.2, -5.0, -18.3 |
+| step_per_code, settled, codes 38 to 42 | 90 to 110 uA | 86.2 | 70.7 | 89.4 | not met | 77.3, 66.3, 82.7 |
+| eye_step_per_code, eye centre, codes 32 to 48 | ≥ 80 uA | 36.9 | 36.0 | 33.9 | not met | 31.7, 39.6, 31.2 |
+| swing_temperature, settled pre-driver swing, -20 against 85 C | ≤ 3% | 13.8 | 12.2 | 20.4 | not met | 14.0, 15.8, 20.7 |
+| bias_movement, bias DAC output with the data | ≤ 2% | 0.53 | 0.53 | 0.59 | met | 0.57, 0.61, 0.61 |
+| amplifier_limits, gate swing at 150 against 250 mVppd | ≤ 2% | 7.3 | 11.7 | 5.0 | not met | 7.3, 11.7, 5.0 |
 
-The settled amplitude of long runs moves 6.2, 20.0 and 10.9% between -20 and 85 C (tt, ss, ff), printed by the
+The settled amplitude of long runs moves 2.6, 13.1 and 11.9% between -20 and 85 C (tt, ss, ff), printed by the
 channel bench as `settled_change_pct`.
 
 The drawn blocks' own configurations judge them alone, extracted. `signoff/output_driver.toml` holds the steered step
@@ -91,16 +93,15 @@ by LVS, and bit 3 given four units instead of eight in the schematic and the lay
 at code 32 catches (DNL 4.3 LSB); that slip moves the model's bit-3 weight and its amplitude at code 40. The bias
 DAC's planted circuit fault is caught by its output row.
 
-The gate drive now has the structure the plan asks for: a swing loop that holds the settled swing to an rppd drop
+The gate drive has the structure the plan asks for: a swing loop that holds the settled swing to an rppd drop
 (1.3% over temperature at ss and 3.0% at tt in the gate bench, 9.6% at ff, where the bench's inputs steer only 91%
-of the tail when hot), an off level that follows the switch threshold on the tail
-node, a keep-alive that does not move with temperature, and 6 mW less power. In the channel it improves ss (eye 2.32
-against 2.14 mA, jitter 27.3 against 31.4 ps) and loses tt and ff (eye 2.68 and 2.97 against 3.20 and 3.24 mA, jitter
-23.9 and 17.6 against 13.2 and 10.4 ps), because the front end's edges (115 to 123 ps at ss) leave the gates crossing
-where both switches are weak, and the front end does not switch the pre-driver pair fully when hot, so the settled
-swing still falls 14 to 21% from -20 to 85 C in the channel. Six resizings of the front end did not reach its 50 ps
-edges within the power limit. The trimmed modulation therefore still moves with temperature. The rows not met stand in
-`signoff/pending` with their reasons, and `doc/design_notes.rst` records the causes and the attempts made.
+of the tail when hot), an off level that follows the switch threshold on the tail node, and a keep-alive that does not
+move with temperature. In the channel the eye and jitter rows hold at tt and ff and miss at ss (2.45 mA and 24.7 ps),
+because the front end's edges (115 to 123 ps at ss) leave the gates crossing where both switches are weak. The front
+end also does not switch the pre-driver pair fully when hot, so the settled swing falls 12 to 20% from -20 to 85 C in
+the channel. Six resizings of the front end did not reach its 50 ps edges within the power limit. The trimmed
+modulation therefore still moves with temperature. The rows not met stand in `signoff/pending` with their reasons,
+and `doc/design_notes.rst` records the causes and the attempts made.
 
 ## Model
 
@@ -119,14 +120,15 @@ extracted): the DC transfer of the whole channel from a differential current at 
 limiters, the steering curve and the keep-alive), the out current against the out voltage (the knee), both DACs with
 each bit alone at the levels their outputs hold in the channel, an AC run at out (its capacitance), and a step pattern
 through the channel, in which each block's time constant is fitted from its own input to its own output. It compiles
-the model with `openvaf`, runs model and transistors on the same PRBS7 at codes 40 and 25, and prints both eyes and
-`mod_error_pct`. `make prbs15` runs the model, fitted the same way at each corner, on the whole PRBS15 and writes
+the model with `openvaf`, runs model and transistors on the same PRBS7 at codes 40 and 25, after the same trim
+patterns as the channel bench, and prints both eyes and `mod_error_pct`. The step pattern also follows those trim
+patterns, so the time constants are fitted on the running channel. `make prbs15` runs the model, fitted the same way at each corner, on the whole PRBS15 and writes
 `doc/records/prbs15.csv` (the record there was made on the previous gate drive, commit d471d4e, and not made again).
 `make linearity` records both DACs' DNL and INL over all 64 codes at each corner on
 transistors in `doc/records/linearity.csv`.
 
-The model matches the eye-centre amplitude within 4.3% at every corner (2.4, 0.2 and 4.3% at tt, ss and ff in the run
-of Results) and the mean within 1.4%. Its eye is more
+The model matches the eye-centre amplitude within 1.8% at every corner (0.14, 1.72 and 1.17% at tt, ss and ff in the
+run of Results) and the mean within 1.7%. Its eye is more
 open and its jitter smaller than the transistors' (table above), and its compliance is a static knee, while most of
 the flatness loss at ss is dynamic, so eye height, jitter and flatness are to be taken from the transistors.
 
@@ -151,7 +153,7 @@ load_top. Two loops bias it:
 | off-level regulator | load_top against an lv PMOS replica of the switch on the tail node, biased at 0.4 uA in 60 um | an 800 um hv PMOS pass device from vddh to load_top, decoupled by 4 pF | the off gates at the switch threshold, whatever the tail's level, corner and temperature |
 
 The on level is one swing below the off level, so the on switch gets about 1.0 V of drive at ss and its gate sees at
-most 1.21 V from its well (ss, -20 C, in the channel). Without bias the pass device is held on by a 1 uA hv pull-down
+most 1.24 V from its well (ss, -20 C and mod code 29, in the channel bench of the run of Results). Without bias the pass device is held on by a 1 uA hv pull-down
 and load_top rests at vddh through 50 kohm, so the switch gates rest at vddh. The pre-driver cascode gate is made from
 vddh and collapses when vdd or iref is absent. Both loops settle without overshoot after a 10% step of their
 reference (`benches/output_driver_loops.spice`). The gate figures at every corner and temperature end come from
@@ -171,13 +173,14 @@ driver and modulation DAC (the other blocks schematic), trimmed at 27 C:
 |---|---|---|---|---|---|---|
 | 500 | the sweep's resizing and run, by hand for this value | 0 | 2.26 at -20 C, 1.22 at 85 C | 20.4, 34.8 | 46 | -8.0, (not finished), -21.0 |
 | 650 | the same, by hand | 0 | 2.62 | 20.7 | 39 | +4.2, -4.0, -12.6 |
-| 800 | `signoff run signoff/laser_driver.toml` (Results) | 0 | 2.68 | 23.9 | 31 | +27.1, +15.1, +2.7 |
+| 800 | `signoff run signoff/laser_driver.toml` (Results) | 0 | 2.99 | 19.2 | 38 | +11.4, +3.3, -5.8 |
 
-The eye-centre amplitude over the settled one still falls by 17 to 21% from -20 to 85 C at tt, because the front
-end does not switch the pre-driver pair fully when hot (its settled gate swing falls 14% in the channel), so no value
-keeps the ratio within 5% at both ends and the choice of 0.35 pF made for held gates does not apply. Runs on the schematic at codes 40 and 25 had favoured 0.7 to
-0.8 pF (design notes, Gate drive). 0.8 pF is used until the sweep has run on the extracted layout; 0.65 pF gives a
-smaller edge share at 27 C and less jitter at tt, but a smaller eye.
+The 500 and 650 fF rows were judged on the first trim pattern and PRBS7 period after the start, before the benches
+judged the running channel, so they do not compare with the 800 fF row. In every row the eye-centre amplitude over
+the settled one falls by 13 to 21% from -20 to 85 C at tt, because the front end does not switch the pre-driver pair
+fully when hot (its settled gate swing falls 14% in the channel), so no value keeps the ratio within 5% at both ends
+and the choice of 0.35 pF made for held gates does not apply. Runs on the schematic at codes 40 and 25 had favoured
+0.7 to 0.8 pF (design notes, Gate drive), and 0.8 pF is used until the sweep has run on the extracted layout.
 
 ## Layout
 
@@ -248,10 +251,18 @@ in the diode alone.
 ## Trim
 
 The trim is a Python procedure (`matchtrim/trim.py`) run in one ngspice session, so that it sees one mismatch draw.
-It measures the modulation amplitude at the eye centre of a 32-bit pattern with runs of one to five bits at codes 32
-and 48, and refines by secant steps until two measured neighbouring codes bracket 4 mA, then keeps the nearer. A
+It measures the modulation amplitude at the eye centre of a 32-bit pattern with runs of one to five bits, sent
+repeatedly and judged once the channel has settled, at codes 32 and 48, and refines by secant steps until two
+measured neighbouring codes bracket 4 mA, then keeps the nearer. A
 target beyond the code range is an error that names the corner and the values at codes 0 and 63. The bias code
-follows the same way for a 6 mA mean, from codes 18 and 32. A trim costs six to eight runs of the whole channel. The
+follows the same way for a 6 mA mean, from codes 18 and 32. A trim costs six to eight runs of the whole channel.
+
+Every run starts at the operating point with the input at zero difference, and once data starts the off-level
+regulator's reference and load_top settle over tens of nanoseconds, and the eye-centre amplitude with them. The
+benches therefore judge the trim pattern on its 14th repetition, which starts 42.4 ns after the data, and the PRBS7 on
+its second period, after 15 repetitions of the trim pattern. In runs of the repeated pattern at tt, ss and ff and at
+both temperature ends (design notes, Settling after the data starts) the 14th repetition lies within 0.17% of the
+17th, and the second PRBS7 period within 0.15% and 0.3 ps of the fourth. The
 eye centre of a bit is the sampling phase, common to all bits, at which the vertical eye is largest.
 
 ## Use
