@@ -154,6 +154,14 @@ Operating conditions
      - 1.85
      - 2.3
      - V
+   * - supply ramp time, each supply, 0 V to its level
+     - 1
+     -
+     -
+     - us
+
+Either supply may come up or go down first, over 1 us or longer. Faster ramps, and 1 us ramps at ff and 85 C, can take
+sg13_lv devices past 1.26 V.
 
 The characteristics hold for the VCSEL load below, which every testbench places on out. The junction current, which
 every eye figure judges, is the current in the diode alone.
@@ -195,9 +203,10 @@ run the same procedure on the simulated channel, in one ngspice session so that 
 1. With the bias code at 25, the trim pattern is sent repeatedly. It is 32 bits with runs of one to five bits and
    equal numbers of ones and zeros.
 2. The modulation amplitude is measured at the eye centre at mod codes 32 and 48, once the channel has settled. The
-   testbenches start from the operating point and judge the pattern's 14th repetition, 42.4 ns after the data starts. The eye centre is the sampling
-   phase, common to all bits, at which the vertical eye is largest, and the amplitude is the mean junction current at
-   the centres of ones minus that at the centres of zeros.
+   testbenches start from the operating point and judge the pattern's 14th repetition, 42.4 ns after the data starts.
+   The eye centre is the phase, common to all bits, midway between the mean rising and the mean falling crossings of
+   the mid level, and the amplitude is the mean junction current at the centres of ones minus that at the centres of
+   zeros.
 3. The code for 4 mA is interpolated and measured, and secant steps refine it until two measured neighbouring codes
    bracket 4 mA. The nearer of the two is kept, so the quantisation error is at most half a step.
 4. With that mod code, the bias code follows in the same way from codes 18 and 32, for a mean junction current of
@@ -359,10 +368,9 @@ from their schematics.
 What the IP does not contain
 ============================
 
-The IP contains no logic. The trim runs on the host, and the codes are static pins. The IP has no feedback amplifier
-and no self-biased block, because every bias comes from the current into iref. There is therefore no logic testbench,
-no digital flow, and no stability or start-up row. A loop added later gets a stability row, and a self-biased block a
-start-up row.
+The IP contains no logic, so there is no logic testbench and no digital flow. The output driver contains two feedback
+loops, the swing loop and the off-level regulator, whose step responses are rows of the output driver's configuration.
+No block biases itself, because every bias comes from the current into iref.
 
 Behavioural model
 =================

@@ -218,6 +218,9 @@ PCells and draw their own wires, and `make layouts` builds the GDS.
 
 A floating code pin reads as 0. The nominal codes are 40 for modulation and 25 for bias.
 
+Either supply may come up or go down first, over 1 us or longer. Faster ramps, and 1 us ramps at ff and 85 C, can take
+sg13_lv devices past 1.26 V.
+
 ## Blocks
 
 | Cell | Supply | Circuit | Current at tt |
@@ -255,15 +258,16 @@ It measures the modulation amplitude at the eye centre of a 32-bit pattern with 
 repeatedly and judged once the channel has settled, at codes 32 and 48, and refines by secant steps until two
 measured neighbouring codes bracket 4 mA, then keeps the nearer. A
 target beyond the code range is an error that names the corner and the values at codes 0 and 63. The bias code
-follows the same way for a 6 mA mean, from codes 18 and 32. A trim costs six to eight runs of the whole channel.
+follows the same way for a 6 mA mean, from codes 18 and 32. A trim costs six to eight runs of the whole channel. The
+eye centre is the phase, common to all bits, midway between the mean rising and the mean falling crossings of the mid
+level.
 
 Every run starts at the operating point with the input at zero difference, and once data starts the off-level
 regulator's reference and load_top settle over tens of nanoseconds, and the eye-centre amplitude with them. The
 benches therefore judge the trim pattern on its 14th repetition, which starts 42.4 ns after the data, and the PRBS7 on
 its second period, after 15 repetitions of the trim pattern. In runs of the repeated pattern at tt, ss and ff and at
 both temperature ends (design notes, Settling after the data starts) the 14th repetition lies within 0.17% of the
-17th, and the second PRBS7 period within 0.15% and 0.3 ps of the fourth. The
-eye centre of a bit is the sampling phase, common to all bits, at which the vertical eye is largest.
+17th, and the second PRBS7 period within 0.15% and 0.3 ps of the fourth.
 
 ## Use
 
