@@ -7,7 +7,9 @@ class OutOfRange(ValueError):
     """The target lies beyond the value at the lowest or the highest code."""
 
     def __init__(self, lowest, low, highest, high, target):
-        super().__init__(f"target {target:.6g} is outside the code range ({lowest}: {low:.6g}, {highest}: {high:.6g})")
+        ends = ", ".join(f"{code}: " + ("not measurable" if value is None else f"{value:.6g}")
+                         for code, value in ((lowest, low), (highest, high)))
+        super().__init__(f"target {target:.6g} is outside the code range ({ends})")
         self.low, self.high, self.target = low, high, target
 
 
@@ -34,6 +36,13 @@ def search(measure, target, first, second, lowest=0, highest=63, limit=12):
             seen[code] = measured
         return seen[code]
 
+    def far_end(code):
+        # only for the report: at code 0 the eye can be closed, and the target is out of range either way
+        try:
+            return value(code)
+        except ValueError:
+            return None
+
     def rising(low, high):
         slope = (value(high) - value(low)) / (high - low)
         if slope <= 0:
@@ -57,9 +66,9 @@ def search(measure, target, first, second, lowest=0, highest=63, limit=12):
 
         # ends of the range
         if not above and highest in seen:
-            raise OutOfRange(lowest, value(lowest), highest, seen[highest], target)
+            raise OutOfRange(lowest, far_end(lowest), highest, seen[highest], target)
         if not below and lowest in seen:
-            raise OutOfRange(lowest, seen[lowest], highest, value(highest), target)
+            raise OutOfRange(lowest, seen[lowest], highest, far_end(highest), target)
         if len(seen) >= limit:
             break
 

@@ -86,6 +86,27 @@ def test_target_beyond_the_range_is_reported(step, target, lowest_value, highest
     assert isinstance(raised.value, ValueError)
 
 
+@pytest.mark.parametrize("closed, target", [(0, 4e-3), (63, 0.05e-3)])
+def test_target_beyond_the_range_with_a_closed_eye_at_the_far_end(closed, target):
+    def measure(code):
+        if code == closed:
+            raise ValueError("the eye centre still moves after 20 passes")
+        return 0.1e-3 + 50e-6 * code if target > 1e-3 else 0.1e-3 + 1e-3 * code
+    with pytest.raises(trim.OutOfRange, match=f"{closed}: not measurable") as raised:
+        trim.search(measure, target, 32, 48)
+    assert (raised.value.low if closed == 0 else raised.value.high) is None
+
+
+def test_a_failed_measurement_inside_the_range_is_not_hidden():
+    def measure(code):
+        if code == 40:
+            raise ValueError("the eye centre still moves after 20 passes")
+        return 100e-6 * code
+    with pytest.raises(ValueError, match="still moves") as raised:
+        trim.search(measure, 4e-3, 32, 48)
+    assert not isinstance(raised.value, trim.OutOfRange)
+
+
 def test_step_onto_a_measured_code_moves_one_on():
     # the secant from 32 and 48 gives 48.2, which is measured already
     measured, calls = counted(linear(100e-6))
