@@ -228,22 +228,22 @@ The codes found in the sign-off run (output driver and modulation DAC extracted,
      - Mismatch samples, bias
    * - tt
      - 38, 20
-     - 34 to 38
-     - 20 to 22
+     - 36 to 41
+     - 19 to 22
    * - ss
      - 29, 25
-     - 21 to 30
-     - 24 to 30
+     - 23 to 32
+     - 24 to 29
    * - ff
      - 50, 15
-     - 44 to 60
-     - 14 to 17
+     - 47 and 48, one sample out of range
+     - 16 and 17
 
 Electrical characteristics
 ==========================
 
-The table comes from signoff run signoff/laser_driver.toml on the commit "Benches judge the running channel", which
-every figure in this document names as "the sign-off run". The channel runs PRBS7 at 10 Gb/s from 200 mVppd at the
+The table comes from signoff run signoff/laser_driver.toml in the CI run of the commit "Trim rows on the shielded
+DAC", which every figure in this document names as "the sign-off run". The channel runs PRBS7 at 10 Gb/s from 200 mVppd at the
 pins with the codes trimmed at 27 C for the corner, then measures at the corner. Every eye is judged on the running
 channel, the trim pattern on its 14th repetition and the PRBS7 on its second period after 15 repetitions of the trim
 pattern. The trim rows run both temperature
@@ -276,18 +276,20 @@ Modulation and bias
 .. figure:: datasheet_trim_codes.png
 
    Eye-centre amplitude of the trim pattern against mod code at bias code 25, and mean junction current against bias
-   code at the trimmed mod code, at 27 C and nominal supplies, for every channel run and mismatch sample. Signoff run
-   signoff/laser_driver.toml, channel and trim benches, output driver and modulation DAC extracted, the other blocks
-   schematic.
+   code at the trimmed mod code, at 27 C and nominal supplies, for every channel run and every mismatch sample that
+   trims. Signoff run signoff/laser_driver.toml, channel and trim benches, output driver and modulation DAC
+   extracted, the other blocks schematic.
 
 .. figure:: datasheet_trimmed.png
 
    Modulation and bias after trim (filled) and at codes 40 and 25 (open), at each corner, temperature end, vddh end
-   and mismatch sample, with the ±5% band shaded. Signoff run signoff/laser_driver.toml, trim bench, output driver
+   and mismatch sample that trims, with the ±5% band shaded. Signoff run signoff/laser_driver.toml, trim bench, output driver
    and modulation DAC extracted, the other blocks schematic.
 
-The bias after trim holds 5.75 to 6.20 mA. The modulation after trim moves with temperature, because the front end
-does not switch the pre-driver fully when hot and the settled amplitude drifts, and spans 3.04 to 4.36 mA.
+At ff one of the three mismatch samples reaches only 3.990 mA at mod code 63, so its trim ends out of range and its
+runs give no value, and the table gives neither trim row a figure. Over the 32 runs that trim, the bias after trim
+holds 5.72 to 6.20 mA, and the modulation after trim spans 3.05 to 4.36 mA. The modulation moves with temperature,
+because the front end does not switch the pre-driver fully when hot and the settled amplitude drifts.
 
 Forward voltage
 ---------------
@@ -484,9 +486,13 @@ best over the row's corners and conditions.
      - As the eye height.
    * - ``mod_trimmed``
      - 3.8 to 4.2 mA
-     - 3.04 to 4.36 mA, 32 of 36 runs outside
+     - 3.05 to 4.36 mA, 25 of the 32 runs that trim outside, no value from the four runs of ff sample 3
      - After a trim at 27 C the eye-centre amplitude over the settled one falls between -20 and 85 C, and the settled
        amplitude drifts, because the front end does not switch the pre-driver fully when hot.
+   * - ``bias_trimmed``
+     - 5.7 to 6.3 mA
+     - 5.72 to 6.20 mA over the 32 runs that trim, no value from the four runs of ff sample 3
+     - The modulation trim of ff sample 3 ends out of range (3.990 mA at code 63), so the bias is not trimmed.
    * - ``flatness``
      - at most 5%
      - 11.2, 10.2 and 9.4% at ss (85, 27 and -20 C)

@@ -1043,6 +1043,18 @@ then picks codes 38 and 20 at tt, and the row ``mod_running_trimmed`` reads 4.00
 about nine and four times the earlier runs. The settled amplitude depends on the pattern: at tt the PRBS7 carries 1.7%
 more than the trim pattern at the same codes.
 
+Modulation range at ff
+----------------------
+With every eye judged on the running channel the trim at ff needs mod code 50 without mismatch and 47 and 48 for two
+of the three mismatch samples, while the third reaches only 3.990 mA at code 63 (27 C), so its trim ends out of range
+and its four trim runs give no value. The eye-centre amplitude at ff rises 34 uA a code between codes 32 and 48
+(``eye_step_per_code``) and flattens above. In the run before the DAC's gate shields, whose extraction orders the
+devices differently and so draws another die for the same sample, that sample read 3.988, 3.999 and 4.008 mA at codes
+59, 60 and 61. At ff and code 50 the DAC output mirror keeps only 0.12 V from source to drain in the channel. The
+range waits for the compliance stack and the front end, so ``bias_trimmed`` stands on the pending list with
+``mod_trimmed``. The trim search also measured code 0 for its out-of-range report, where the eye is closed, and
+stopped with the eye centre's own error; it now reports that end as not measurable.
+
 Bit-gate lines of the modulation DAC
 ------------------------------------
 In the drawn DAC the six bit-gate lines ran side by side at 0.6 um pitch on Metal2 in each array row and at 0.7 um on

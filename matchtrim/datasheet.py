@@ -1,5 +1,6 @@
 """Datasheet plots and the electrical characteristics table, from the folder of a signoff run."""
 
+import collections
 import csv
 import dataclasses
 import io
@@ -28,7 +29,7 @@ LOG_LINE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
 LOG_TEXT = re.compile(r"^worst lv pair: \S+ \S+$")
 CELL_LINE = re.compile(r"^\* (\w+)$")
 EXTRACTED_LINE = re.compile(r"^\* (\w+), extracted by the project$")
-STRETCH_NOTE = re.compile(r"^stretch row (\w+), (missed|met|measured) ")
+STRETCH_NOTE = re.compile(r"^stretch row (\w+), (missed|met|measured|not measured)\b")
 IMAGE_LINE = re.compile(r"^\s*\.\. (?:image|figure):: (\S+)\s*$")
 NOMINAL = {"temp": 27.0, "vdd": 1.2, "vddh": 3.3, "vf_offset": 0.0}
 MOD_NOMINAL_BIAS = 25
@@ -180,12 +181,12 @@ def read_pending(path, name):
     return rows
 
 
-def read_netlists(run, entries, specs):
-    """Cells taken from layouts and from schematics, for each bench behind the values."""
+def read_netlists(run, entries, specs, more=()):
+    """Cells taken from layouts and from schematics, for each bench behind the values and each (bench, folder) of more."""
     benches = {spec.name: spec.bench for spec in specs}
     found = {}
-    for entry in entries:
-        bench, folder = benches[entry.row], run / "spec" / benches[entry.row] / entry.folder
+    folders = [(benches[entry.row], run / "spec" / benches[entry.row] / entry.folder) for entry in entries]
+    for bench, folder in folders + list(more):
         extracted, cells = set(), set()
         for line in _need(folder / "cells.spice").read_text().splitlines():
             if match := EXTRACTED_LINE.match(line):
@@ -233,12 +234,14 @@ def read_verdicts(path):
     try:
         spec = json.loads(_need(path).read_text())["checks"]["spec"]
         items, notes = spec["items"], spec["notes"]
-        verdicts = {item["name"]: {"pass": "met", "fail": "not met"}[item["status"]] for item in items}
+        verdicts = {item["name"]: {"pass": "met", "fail": "not met", "error": "not measured"}[item["status"]]
+                    for item in items}
     except (json.JSONDecodeError, KeyError, TypeError) as error:
         raise DatasheetError(f"{path}: cannot read the spec check's verdicts ({error})") from None
     for note in notes:
         if match := STRETCH_NOTE.match(note):
-            verdicts[match.group(1)] = {"missed": "not met (stretch)", "met": "met (stretch)", "measured": "reported"}[match.group(2)]
+            verdicts[match.group(1)] = {"missed": "not met (stretch)", "met": "met (stretch)", "measured": "reported",
+                                        "not measured": "not measured (stretch)"}[match.group(2)]
     if not verdicts:
         raise DatasheetError(f"{path} gives no row a verdict")
     return verdicts
@@ -280,6 +283,8 @@ def characteristics(specs, entries, pending, verdicts):
             lines.append(summarise(spec, mine, verdicts[spec.name]))
         elif spec.name in pending:
             lines.append(Line(spec, None, "", None, "not measured", ""))
+        elif spec.stretch and verdicts.get(spec.name) == "not measured (stretch)":
+            lines.append(Line(spec, None, "", None, verdicts[spec.name], ""))
         else:
             raise DatasheetError(f"row {spec.name} has no values and is not pending")
     return lines
@@ -473,6 +478,12 @@ def condition(folder):
     return found.group(1), found.group(2), found.group(3), int(found.group(4))
 
 
+def runs_text(folders):
+    """Trim runs by corner and sample, as 'ff sample 3 (4 runs)'."""
+    groups = collections.Counter(f"{corner} sample {sample}" for corner, _, _, sample in map(condition, folders))
+    return ", ".join(f"{name} ({count} run{'s' if count > 1 else ''})" for name, count in sorted(groups.items()))
+
+
 def plot_trimmed(pyplot, folders, caption):
     figure_, (modulation, bias) = pyplot.subplots(2, 1, figsize=SIZE, sharex=True, layout="constrained")
     labels = []
@@ -546,6 +557,37 @@ def run_folders(run, entries, row, bench):
     return found
 
 
+def _number_line(line):
+    found = LOG_LINE.match(line.strip())
+    try:
+        return bool(found) and math.isfinite(float(found.group(2)))
+    except ValueError:
+        return False
+
+
+def trim_runs(run, entries):
+    """Trim run folders that gave figures, and those of runs that gave none.
+
+    signoff leaves a row out of values.csv when one of its runs gave no value, and the trim rows are then found from
+    their folders. A log with no line "name = number" is a run that gave none; any other log must read whole.
+    """
+    if any(entry.row == "mod_trimmed" for entry in entries):
+        return [folder for _, folder in run_folders(run, entries, "mod_trimmed", "trim")], []
+    done, failed = [], []
+    for folder in sorted(path for path in (run / "spec" / "trim").glob("*") if path.is_dir()):
+        log = _need(folder / "command.log")
+        if any(_number_line(line) for line in log.read_text().splitlines()):
+            figures = read_log(log)
+            for name in ("mod_ma", "bias_ma"):
+                figure(figures, name, log)
+            done.append(folder)
+        else:
+            failed.append(folder)
+    if not done:
+        raise DatasheetError(f"no trim run in {run / 'spec' / 'trim'} gave figures")
+    return done, failed
+
+
 def check_images(document, made=()):
     """Every picture that the document shows exists or is among those being made."""
     missing = [name for line in _need(document).read_text().splitlines()
@@ -563,21 +605,22 @@ def build(run, config=CONFIG, doc=DOC, pending=PENDING):
     entries = read_values(run / "spec/values.csv")
     specs = read_specs(config)
     lines = characteristics(specs, entries, read_pending(pending, config.stem), read_verdicts(run / "report.json"))
-    netlists = read_netlists(run, entries, specs)
+    trims, untrimmed = trim_runs(run, entries)
+    netlists = read_netlists(run, entries, specs, [("trim", folder) for folder in trims])
     plotted = {netlists.get(bench) for bench in ("channel", "trim", "flatness")}
     if len(plotted) != 1 or None in plotted:
         raise DatasheetError("the channel, trim and flatness runs do not take the same cells from layouts")
     extracted = _words(plotted.pop()[0]) or "no cell"
 
     channels = run_folders(run, entries, "eye_height", "channel")
-    trims = run_folders(run, entries, "mod_trimmed", "trim")
     flats = run_folders(run, entries, "flatness", "flatness")
     if sorted(entry.where for entry, _ in channels) != sorted(CORNERS):
         raise DatasheetError(f"the channel runs are at {', '.join(entry.where for entry, _ in channels)}, "
                              f"not {', '.join(CORNERS)}")
 
     # the logs that the plots read must give the figures of the table
-    for entry, folder in channels + trims + flats:
+    measured_trims = run_folders(run, entries, "mod_trimmed", "trim") if not untrimmed else []
+    for entry, folder in channels + measured_trims + flats:
         figures = read_log(folder / "command.log")
         checks = {"eye_height": [("eye_height", "eye_height_ma")], "flatness": [("flatness", "mod_change_pct")],
                   "mod_trimmed": [("mod_trimmed", "mod_ma"), ("bias_trimmed", "bias_ma")]}[entry.row]
@@ -588,16 +631,17 @@ def build(run, config=CONFIG, doc=DOC, pending=PENDING):
     power = next((spec for spec in specs if spec.name == "power"), None)
     if power is None or power.maximum is None:
         raise DatasheetError(f"{config} has no power row with a maximum")
-    channels, trims, flats = ([folder for _, folder in found] for found in (channels, trims, flats))
+    channels, flats = ([folder for _, folder in found] for found in (channels, flats))
 
     pyplot = _pyplot()
     caption = lambda what: f"{what}, {extracted} extracted, other cells schematic. Plot by matchtrim.datasheet from the " \
                            f"{config} run in {run}."
+    gave_none = f" Trim runs that gave no value: {runs_text(untrimmed)}." if untrimmed else ""
     plots = {
         "datasheet_eye.png": plot_eyes(pyplot, run, CORNERS, caption("Channel bench at tt, ss and ff")),
-        "datasheet_trim_codes.png": plot_trim_codes(pyplot, channels + trims, caption("Channel and trim benches")),
+        "datasheet_trim_codes.png": plot_trim_codes(pyplot, channels + trims, caption("Channel and trim benches") + gave_none),
         "datasheet_flatness.png": plot_flatness(pyplot, flats, caption("Flatness bench")),
-        "datasheet_trimmed.png": plot_trimmed(pyplot, trims, caption("Trim bench")),
+        "datasheet_trimmed.png": plot_trimmed(pyplot, trims, caption("Trim bench") + gave_none),
         "datasheet_power.png": plot_power(pyplot, typical, power.maximum, caption("Channel bench at tt")),
     }
     for name, image in plots.items():

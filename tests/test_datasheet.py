@@ -193,3 +193,67 @@ def test_a_picture_that_the_document_shows_must_exist(tmp_path):
     (tmp_path / "layout.png").unlink()
     with pytest.raises(datasheet.DatasheetError, match="layout.png"):
         datasheet.check_images(tmp_path / "datasheet.rst", made={"eye.png": b""})
+
+
+def test_a_row_whose_runs_gave_no_value_is_not_measured(project):
+    (project / "report.json").write_text(json.dumps({"checks": {"spec": {"items": [
+        {"name": "eye_height", "status": "fail"}, {"name": "mod_trimmed", "status": "error"}],
+        "notes": ["stretch row mod_untrimmed, not measured: 4 of 36 runs gave no value"]}}}))
+    verdicts = datasheet.read_verdicts(project / "report.json")
+    assert verdicts["mod_trimmed"] == "not measured" and verdicts["mod_untrimmed"] == "not measured (stretch)"
+    (project / "values.csv").write_text("\n".join(VALUES.splitlines()[:4]) + "\n")
+    (project / "pending").write_text("chip:spec:model_agreement  model not built\nchip:spec:mod_trimmed  no value at ff\n")
+    found = {line.spec.name: line.status for line in lines(project)}
+    assert found["mod_trimmed"] == "not measured"
+
+
+def test_a_status_that_signoff_does_not_give_fails(project):
+    (project / "report.json").write_text(json.dumps({"checks": {"spec": {"items": [
+        {"name": "eye_height", "status": "skipped"}], "notes": []}}}))
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_verdicts(project / "report.json")
+
+
+def test_a_stretch_row_not_measured_needs_no_pending_line():
+    spec = datasheet.Spec("mod_untrimmed", "trim", "mod_untrimmed_ma", "mA", "untrimmed", stretch=True)
+    binding = datasheet.Spec("bias_trimmed", "trim", "bias_ma", "mA", "bias", 5.7, 6.3)
+    verdicts = {"mod_untrimmed": "not measured (stretch)", "bias_trimmed": "not measured"}
+    found = datasheet.characteristics([spec], [], set(), verdicts)
+    assert found[0].status == "not measured (stretch)"
+    with pytest.raises(datasheet.DatasheetError, match="bias_trimmed"):
+        datasheet.characteristics([binding], [], set(), verdicts)
+
+
+def trim_run(run, name, text):
+    folder = run / "spec" / "trim" / name
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text(text)
+    return folder
+
+
+def test_trim_runs_without_values_are_read_from_their_folders(tmp_path):
+    done = trim_run(tmp_path, "ff_temp_-20_vddh_3.15_sample_1", "mod_ma = 4.2\nbias_ma = 6.0\n")
+    failed = trim_run(tmp_path, "ff_temp_-20_vddh_3.15_sample_3", "Traceback (most recent call last):\n"
+                      "    measured = float(measure(code))\nValueError: the eye centre still moves after 20 passes\n")
+    entries = [datasheet.Entry("eye_height", "tt", 3.0, "mA", "schematic")]
+    assert datasheet.trim_runs(tmp_path, entries) == ([done], [failed])
+
+
+@pytest.mark.parametrize("text", ["mod_ma = 4.2\nTraceback (most recent call last):\n", "mod_ma = 4.2\n"])
+def test_a_trim_log_with_figures_must_read_whole(tmp_path, text):
+    trim_run(tmp_path, "tt_temp_85_vddh_3.15_sample_1", text)
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.trim_runs(tmp_path, [])
+
+
+def test_trim_runs_that_all_gave_none_fail(tmp_path):
+    trim_run(tmp_path, "ff_temp_85_vddh_3.15_sample_3", "trim at corner ff: target 0.004 is outside the code range\n")
+    with pytest.raises(datasheet.DatasheetError, match="no trim run"):
+        datasheet.trim_runs(tmp_path, [])
+
+
+def test_runs_text_groups_by_corner_and_sample(tmp_path):
+    names = ["ff_temp_-20_vddh_3.15_sample_3", "ss_temp_85_vddh_3.15_sample_1", "ff_temp_85_vddh_3.45_sample_3"]
+    assert datasheet.runs_text([tmp_path / name for name in names]) == "ff sample 3 (2 runs), ss sample 1 (1 run)"
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.runs_text([tmp_path / "ff_sample_3"])

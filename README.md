@@ -24,9 +24,9 @@ layouts.
 
 ## Results
 
-The figures below come from `signoff run signoff/laser_driver.toml` on the commit "Benches judge the running
-channel", with the output driver and the modulation DAC taken from their extracted layouts (capacitance only, parallel
-fingers merged) and the other blocks from their schematics: PRBS7 at 10 Gb/s, 200 mVppd at the pins, trim to 4 mA and
+The figures below come from `signoff run signoff/laser_driver.toml` in the CI run (`.ci/run` in a fresh clone) of the
+commit "Trim rows on the shielded DAC", with the output driver and the modulation DAC taken from their extracted
+layouts (capacitance only, parallel fingers merged) and the other blocks from their schematics: PRBS7 at 10 Gb/s, 200 mVppd at the pins, trim to 4 mA and
 6 mA at 27 C for each corner, then the run at the corner. Every eye is judged on the running channel (see Trim). The
 trim rows run both temperature ends and both vddh ends at each corner with three fixed-seed mismatch samples. signoff
 labels these figures "schematic"; the cell netlist of every run says that output_driver and mod_dac are "extracted by
@@ -43,10 +43,10 @@ fixed codes 40 and 25, beside the transistors' at the same codes.
 | lv_stress, PRBS7 run | ≤ 1.26 V | 1.14 | 1.11 | 1.19 | met | 1.14, 1.11, 1.19 | |
 | lv_stress_supply_order | ≤ 1.26 V | 1.18 | 1.21 | 1.23 | met | 1.18, 1.21, 1.23 | |
 | power, vdd and vddh | ≤ 130 mW | 122.8 | | | met | 121.4 | |
-| mod_trimmed | 3.8 to 4.2 mA | 3.22 to 4.27 | 3.10 to 4.15 | 3.04 to 4.36 | not met | 3.15 to 4.25, 3.20 to 4.16, 3.00 to 4.45 | |
-| bias_trimmed | 5.7 to 6.3 mA | 5.82 to 6.12 | 5.75 to 6.12 | 5.88 to 6.20 | met | 5.76 to 6.11, 5.70 to 6.16, 5.87 to 6.12 | |
-| mod_untrimmed (reported) | | 3.58 to 4.49 | 3.89 to 4.73 | 3.12 to 4.16 | | 3.68 to 4.81, 4.03 to 4.78, 3.18 to 4.43 | |
-| bias_untrimmed (reported) | | 6.47 to 6.73 | 6.35 to 6.64 | 6.57 to 6.85 | | 6.51 to 6.86, 6.36 to 6.79, 6.63 to 6.92 | |
+| mod_trimmed | 3.8 to 4.2 mA | 3.22 to 4.25 | 3.11 to 4.15 | 3.05 to 4.36, no value from sample 3 | not met | 3.15 to 4.25, 3.20 to 4.16, 3.00 to 4.45 | |
+| bias_trimmed | 5.7 to 6.3 mA | 5.80 to 6.09 | 5.72 to 6.12 | 5.88 to 6.20, no value from sample 3 | not met | 5.76 to 6.11, 5.70 to 6.16, 5.87 to 6.12 | |
+| mod_untrimmed (reported) | | 3.52 to 4.35 | 3.83 to 4.61 | 3.15 to 4.06 | | 3.68 to 4.81, 4.03 to 4.78, 3.18 to 4.43 | |
+| bias_untrimmed (reported) | | 6.31 to 6.72 | 6.20 to 6.63 | 6.41 to 6.84 | | 6.51 to 6.86, 6.36 to 6.79, 6.63 to 6.92 | |
 | flatness, 1.6 to 2.3 V, ss at -20, 27, 85 C | ≤ 5% | | 9.4, 10.2, 11.2 | | not met | 9.5, 10.2, 11.6 | not modelled: the model's knee is static, see Model |
 | flatness_2v5 (stretch) | ≤ 5% | | 20.3 to 21.4 | | not met | 21.0 to 22.4 | |
 | model_agreement | ≤ 5% | 0.14 | 1.72 | 1.17 | met | 2.41, 0.24, 4.29 | amplitude 4.09, 3.91, 3.95 mA (transistors 4.08, 3.84, 4.00) |
@@ -66,6 +66,14 @@ The project's own rows on the channel bench show whether the DAC sets the modula
 
 The settled amplitude of long runs moves 2.6, 13.1 and 11.9% between -20 and 85 C (tt, ss, ff), printed by the
 channel bench as `settled_change_pct`.
+
+At ff the trim of mismatch sample 3 reaches only 3.990 mA at mod code 63, so it stops with the out-of-range error and
+its four trim runs give no value. signoff then takes no value of the trim rows at all, so the trim figures above are
+the trim bench's own over the 32 runs that trim, and `bias_trimmed`, met on every run that trims, stands on the
+pending list with `mod_trimmed` (design notes, Modulation range at ff). The channel, flatness and model figures equal
+those of the same run on the previous commit, before the DAC's gate shields, to the digits shown. The mismatch
+samples do not, because the shielded DAC's extraction orders its devices differently and each fixed seed draws
+another die.
 
 The drawn blocks' own configurations judge them alone, extracted. `signoff/output_driver.toml` holds the steered step
 into the VCSEL load with a 4.0 mA tail (3.87, 3.83 and 3.88 mA against 3.8 to 4.1), the gate drive at mod code 52 at
