@@ -154,14 +154,15 @@ Operating conditions
      - 1.85
      - 2.3
      - V
-   * - supply ramp time, each supply, 0 V to its level
+   * - supply ramp time, each supply, 0 V to its level; power-down: vdd first or together
      - 1
      -
      -
      - us
 
-Either supply may come up or go down first, over 1 us or longer. Faster ramps, and 1 us ramps at ff and 85 C, can take
-sg13_lv devices past 1.26 V.
+Either supply may come up first, over 1 us or longer. At power-down vdd goes down before vddh or together with it: vddh
+falling while vdd stays up takes a bias DAC unit switch past 1.26 V at ff, whatever the ramp. Faster ramps, and 1 us
+ramps at ff and 85 C, can also take sg13_lv devices past 1.26 V.
 
 The characteristics hold for the VCSEL load below, which every testbench places on out. The junction current, which
 every eye figure judges, is the current in the diode alone.

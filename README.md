@@ -226,8 +226,9 @@ PCells and draw their own wires, and `make layouts` builds the GDS.
 
 A floating code pin reads as 0. The nominal codes are 40 for modulation and 25 for bias.
 
-Either supply may come up or go down first, over 1 us or longer. Faster ramps, and 1 us ramps at ff and 85 C, can take
-sg13_lv devices past 1.26 V.
+Either supply may come up first, over 1 us or longer. At power-down vdd goes down before vddh or together with it: vddh
+falling while vdd stays up takes a bias DAC unit switch past 1.26 V at ff, whatever the ramp. Faster ramps, and 1 us
+ramps at ff and 85 C, can also take sg13_lv devices past 1.26 V.
 
 ## Blocks
 
