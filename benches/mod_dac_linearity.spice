@@ -32,7 +32,12 @@ rm5 m5 mod5 1k
 vtail tail 0 {vddh-0.6}
 rtail iout tail 40
 
-xdut mod0 mod1 mod2 mod3 mod4 mod5 nbias iout vcasn vddh 0 mod_dac
+* the output driver's cascode replica on vcp, with the reference block's 45 uA sink
+xrvcp vddh vcp_top 0 rppd w=2e-6 l=31.1e-6 m=1 b=0
+xmvcp vcp vcp vcp_top vcp_top sg13_hv_pmos w=4.5u l=0.4u ng=1 m=1
+ivcp vcp 0 45u
+
+xdut mod0 mod1 mod2 mod3 mod4 mod5 nbias iout vcasn vcp vddh 0 mod_dac
 
 .control
 set num_threads=1

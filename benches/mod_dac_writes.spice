@@ -5,12 +5,14 @@
 vvdd vdd 0 {vdd}
 vvddh vddh 0 {vddh}
 
-* host reference current into the reference block, its sinks into 1 V drops as the output driver's diodes give
+* host reference current into the reference block, its sinks into 1 V drops as the output driver's diodes give, and
+* ib_vcp into the output driver's cascode replica, which the DAC's room leg also pulls on
 iiref 0 iref 100u
 riref iref 0 10meg
 xref iref nbias ib_vcn ib_vcp ib_keep vcasn vdd vddh 0 reference
 rvcn vddh ib_vcn 10k
-rvcp vddh ib_vcp 10k
+xrvcp vddh vcp_top 0 rppd w=2e-6 l=31.1e-6 m=1 b=0
+xmvcp ib_vcp ib_vcp vcp_top vcp_top sg13_hv_pmos w=4.5u l=0.4u ng=1 m=1
 rkeep vddh ib_keep 10k
 
 * each code pin from a CMOS buffer on vdd, its input switched with 100 ps edges. Even bits rise at 2 ns and stay
@@ -32,7 +34,7 @@ xbuffer5 mod5 in5 vdd 0 sg13g2_buf_2
 vtail tail 0 {vddh-0.6}
 rtail iout tail 40
 
-xdut mod0 mod1 mod2 mod3 mod4 mod5 nbias iout vcasn vddh 0 mod_dac
+xdut mod0 mod1 mod2 mod3 mod4 mod5 nbias iout vcasn ib_vcp vddh 0 mod_dac
 
 * every terminal of an sg13_lv device, for the post script
 .save
@@ -40,7 +42,7 @@ xdut mod0 mod1 mod2 mod3 mod4 mod5 nbias iout vcasn vddh 0 mod_dac
 + v(iout) v(nbias) v(xbuffer0.net1) v(xbuffer1.net1) v(xbuffer2.net1) v(xbuffer3.net1) v(xbuffer4.net1)
 + v(xbuffer5.net1) v(xdut.gate0) v(xdut.gate1) v(xdut.gate2) v(xdut.gate3) v(xdut.gate4) v(xdut.gate5)
 + v(xdut.tap0) v(xdut.tap1) v(xdut.tap2) v(xdut.tap3) v(xdut.tap4) v(xdut.tap5) v(xdut.sum) v(xdut.nunit)
-+ v(xdut.pgate) v(xdut.pcopy_low) v(xref.stack) v(xref.pvc_low) v(xref.ib_vcn_low) v(xref.ib_vcp_low)
++ v(xdut.pgate) v(xdut.room_top) v(xdut.pcopy_low) v(xref.stack) v(xref.pvc_low) v(xref.ib_vcn_low) v(xref.ib_vcp_low)
 + v(xref.ib_keep_low)
 
 .control

@@ -50,7 +50,8 @@ Block diagram
      - 20 mA pre-driver, 1.9 mA a keep-alive
    * - mod_dac
      - vdd, vddh
-     - 63 lv NMOS units of 12.5 uA in common centroid, hv NMOS cascode, lv PMOS output mirror
+     - 63 lv NMOS units of 12.5 uA in common centroid, hv NMOS cascode, lv PMOS output mirror, a spare mirror unit
+       that adds I_dac/64 to the steering cascodes' replica
      - 4 mA out at code 40
    * - bias_dac
      - vdd, vddh
@@ -58,8 +59,8 @@ Block diagram
      - 2.5 mA out at code 25
    * - reference
      - vdd, vddh
-     - lv NMOS diode for iref, three 100 uA sinks under hv NMOS cascodes
-     - 0.5 mA
+     - lv NMOS diode for iref, two 100 uA sinks and a 45 uA sink under hv NMOS cascodes
+     - 0.45 mA
 
 Pins
 ====
@@ -352,7 +353,7 @@ Layout
      - 241 x 220 um
      - KLayout script, kit PCells
    * - mod_dac
-     - 175 x 179 um
+     - 188 x 179 um
      - KLayout script, kit PCells
 
 .. figure:: output_driver_layout.png
@@ -373,6 +374,8 @@ What the IP does not contain
 
 The IP contains no logic, so there is no logic testbench and no digital flow. The output driver contains two feedback
 loops, the swing loop and the off-level regulator, whose step responses are rows of the output driver's configuration.
+The modulation DAC's room leg, which adds I_dac/64 to the steering cascodes' replica, depends on the cascode gate only
+through its own output conductance (a loop gain under 0.01, DC on the extracted DAC), so it is not a feedback loop.
 No block biases itself, because every bias comes from the current into iref.
 
 Behavioural model

@@ -1045,15 +1045,35 @@ more than the trim pattern at the same codes.
 
 Modulation range at ff
 ----------------------
-With every eye judged on the running channel the trim at ff needs mod code 50 without mismatch and 47 and 48 for two
-of the three mismatch samples, while the third reaches only 3.990 mA at code 63 (27 C), so its trim ends out of range
-and its four trim runs give no value. The eye-centre amplitude at ff rises 34 uA a code between codes 32 and 48
-(``eye_step_per_code``) and flattens above. In the run before the DAC's gate shields, whose extraction orders the
-devices differently and so draws another die for the same sample, that sample read 3.988, 3.999 and 4.008 mA at codes
-59, 60 and 61. At ff and code 50 the DAC output mirror keeps only 0.12 V from source to drain in the channel. The
-range waits for the compliance stack and the front end, so ``bias_trimmed`` stands on the pending list with
-``mod_trimmed``. The trim search also measured code 0 for its out-of-range report, where the eye is closed, and
-stopped with the eye centre's own error; it now reports that end as not measurable.
+With every eye judged on the running channel the trim at ff needed mod code 50 without mismatch, and mismatch sample 3
+reached only 3.990 mA at code 63 (27 C), so its trim ended out of range and its four trim runs gave no value. The
+steering cascodes' gate came from a replica that carried a fixed 100 uA under R7 (4.0 kohm), so the room above the
+cascode sources was fixed while the need of the DAC output mirror and the on switch grows with the code, and the
+replica's density fell behind the out cascode's as the code rose (22 against 33 uA/um at code 63). At ff, 27 C and
+code 63 the room was 0.26 and 0.24 V (samples 1 and 3) against the mirror's saturation voltage of 0.21 V and a switch
+drop of 0.10 and 0.13 V, so the mirror carried 5.5 and 5.2 mA of its 6.3 mA (DC operating point on the sign-off run's
+netlists, static data). The trim pattern at code 63 read 4.41, 4.33 and 3.99 mA over the three samples
+(``mod_range_top``, ``signoff sim ... range --corner ff --samples 3``, extracted).
+
+The replica's current now follows the code. A spare unit of the DAC's output mirror (XM22, I_dac/32) feeds an hv PMOS
+whose gate is vcp (XM23, so the leg's drain sits about as deep as the mirror's) and a 2:1 hv NMOS mirror (XM24, XM25)
+that adds I_dac/64 to the reference's sink, now 45 uA. The replica then runs near the out cascode's density at every
+code, and the room is about R7 times its current: 0.38, 0.45 and 0.54 V at codes 25, 40 and 63 at tt, 0.35, 0.42 and
+0.51 V at ff (27 C, DC on the extracted DAC). The leg depends on vcp only through its own output conductance: 1 uA
+drawn from vcp moves the leg's sink by 8 nA at tt, code 40, and ff, code 63, a loop gain under 0.01, so the path is
+no loop to stabilise. At code 0 the reference's 45 uA alone sets vcp, and with iref absent vcp rests at vddh as
+before. The fixed part was chosen between two ends on the extracted channel at tt, code 38, 3.15 V: the spread of the
+trim pattern's amplitude between Vf 1.6 and 2.3 V was 10.0% with the fixed 100 uA, 8.2% with 30 uA and 13.0% with
+45 uA, because room given to the mirror is taken from the cascode at Vf 2.3 V, while 30 uA leaves the weakest ff sample
+about 60 mV less at code 63. With 45 uA the ff samples reach 5.10, 4.85 and 4.32 mA at code 63, every ff trim ends in
+range (mod codes 41 to 51, bias codes 15 to 17) and ``bias_trimmed`` reads 5.84 to 6.20 mA over the twelve ff runs
+(``signoff sim ... trim --corner ff --samples 3``, extracted). The channel at ff trims to code 43 (50 before), its
+settled step between codes 38 and 42 is 109 uA (89 before) and its eye-centre step 53 uA a code (34 before). The
+weakest sample's on switch drops 0.29 V at code 63 against 0.15 V in sample 1, because its gate drive is about 70 mV
+weaker (the switch's saturation voltage 0.31 against 0.38 V). The gate drive, not the room, sets that sample's top.
+The DAC grew from 175 to 188 um in width for the leg's cascode and mirror, drawn left of its vss bar.
+For the out-of-range report the trim search also measures code 0, where the eye is closed, and reports that end as
+not measurable rather than stopping with the eye centre's own error.
 
 Bit-gate lines of the modulation DAC
 ------------------------------------

@@ -543,3 +543,9 @@ Later findings
        32 to 36 fF between neighbouring gate lines.
      - vss shields between the gate lines.
      - DAC row ``lv_stress_writes``.
+   * - MR1
+     - high
+     - ff, code 63: a fixed replica current left the DAC mirror 0.24 to 0.26 V of room; it gave 5.2 to 5.5 of
+       6.3 mA and one trim ran out of code.
+     - Replica current follows the code.
+     - Channel row ``mod_range_top``.

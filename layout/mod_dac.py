@@ -366,6 +366,9 @@ place('ptap1', {'w': '%gu' % (cascode_right - vss_bar[0] - 0.3), 'l': '0.62u'}, 
 # output mirror, diode and mirror units interleaved, dummies at the row ends
 output_rows = math.ceil((DIODE_COUNT + MIRROR_COUNT) / OUT_PER_ROW)
 kinds = output_map(output_rows)
+# one spare unit is the room leg, its drains taken out under the row
+assert kinds[(0, 0)] == 'd'
+kinds[(0, 0)] = 'l'
 finger = OUT_W / OUT_NG
 unit = layout.create_cell('pmos', 'SG13_dev', {'w': '%gu' % OUT_W, 'l': '%gu' % OUT_L, 'ng': str(OUT_NG)})
 end = layout.create_cell('pmos', 'SG13_dev', {'w': '%gu' % (2 * finger), 'l': '%gu' % OUT_L, 'ng': '2'})
@@ -399,6 +402,9 @@ def output_unit(cell, x, y, kind):
     else:
         box(METAL[1], gates_x[0][0], y + finger + 0.27, gates_x[-1][1], y + finger + 0.53)
     for index, column in enumerate(columns_x):
+        if kind == 'l' and index % 2:
+            box(METAL[1], column - 0.13, y - 0.55, column + 0.13, y + 0.2)
+            continue
         if index % 2 == 0 or kind == 'd':
             low, high = y + 0.2, y + band - 0.2
         elif kind == 'b':
@@ -455,6 +461,81 @@ island = (vddh_spine[0] + 0.2, cap_y + 10.0, vddh_spine[1], cap_y + 20.0)
 for level in (3, 4, 5):
     vias(level, *island)
 box(METAL[6], cap_x + 28.0, island[1], island[2], island[3])
+
+# room leg: drain strap under the first mirror row, out to the left
+leg_drains = [output_x[1] + c for c in columns(unit)][1::2]
+LEG_VIA_X = -1.0
+box(METAL[1], LEG_VIA_X - 0.2, OUTPUT_Y0 - 0.55, leg_drains[-1] + 0.13, OUTPUT_Y0 - 0.25)
+via(1, LEG_VIA_X, OUTPUT_Y0 - 0.4)
+
+# room replica left of the vss bar: XM23 over the XM24, XM25 row
+m25_x = vss_bar[0] - 1.5 - 3.06
+m24_x = m25_x - 1.5 - 5.82
+m23_x = m24_x
+m23_y = OUTPUT_Y0 - 3.5
+nmos_y = m23_y - 8.5
+room_mid_x = m24_x - 0.9
+vcp_x = m25_x + 3.66
+
+
+def gate_bar(x, y, cell):
+    found = [(x + a, x + b) for a, b in gates(cell)]
+    box(POLY, found[0][0], y - 0.62, found[-1][1], y - 0.18)
+    for a, b in found:
+        box(CONT, (a + b) / 2 - 0.08, y - 0.48, (a + b) / 2 + 0.08, y - 0.32)
+    box(METAL[1], found[0][0], y - 0.53, found[-1][1], y - 0.27)
+    return found
+
+
+m24 = place('nmosHV', {'w': '20u', 'l': '1u', 'ng': '4'}, m24_x, nmos_y)
+m25 = place('nmosHV', {'w': '10u', 'l': '1u', 'ng': '2'}, m25_x, nmos_y)
+m23 = place('pmosHV', {'w': '8u', 'l': '0.4u', 'ng': '2'}, m23_x, m23_y)
+m24_columns = [m24_x + c for c in columns(m24)]
+m25_columns = [m25_x + c for c in columns(m25)]
+m23_columns = [m23_x + c for c in columns(m23)]
+gate_bar(m24_x, nmos_y, m24)
+m25_gates = gate_bar(m25_x, nmos_y, m25)
+m23_gates = gate_bar(m23_x, m23_y, m23)
+box(TGO, m24_x - 0.62, nmos_y - 1.0, m25_x + 3.33, m23_y + 4.62)
+
+# sources on vss, through the ptap and the vss bar
+place('ptap1', {'w': '%gu' % (vss_bar[0] - m24_x), 'l': '0.62u'}, m24_x, nmos_y - 2.62)
+box(METAL[1], m24_x + 0.21, nmos_y - 2.44, vss_bar[1], nmos_y - 2.18)
+for column in m24_columns[0::2] + m25_columns[0::2]:
+    vias(1, column - 0.13, nmos_y + 0.3, column + 0.13, nmos_y + 1.5)
+box(METAL[2], m24_columns[0] - 0.13, nmos_y + 0.3, vss_bar[1] - 0.1, nmos_y + 1.5)
+vias(1, vss_bar[0] + 0.1, nmos_y + 0.3, vss_bar[1] - 0.1, nmos_y + 1.5)
+
+# room_mid: XM24 drains and both gates, XM23 drain
+for column in m24_columns[1::2]:
+    vias(1, column - 0.13, nmos_y + 3.0, column + 0.13, nmos_y + 4.6)
+box(METAL[2], room_mid_x - 0.2, nmos_y + 3.0, m24_columns[-2] + 0.13, nmos_y + 4.6)
+box(METAL[1], room_mid_x - 0.13, nmos_y - 0.53, m24_columns[0], nmos_y - 0.27)
+box(METAL[1], m24_columns[0], nmos_y - 0.53, m25_gates[-1][1], nmos_y - 0.27)
+box(METAL[1], room_mid_x - 0.13, nmos_y - 0.53, room_mid_x + 0.13, m23_y + 1.4)
+via(1, room_mid_x, nmos_y + 3.8)
+for column in m23_columns[1::2]:
+    vias(1, column - 0.13, m23_y + 0.2, column + 0.13, m23_y + 1.4)
+box(METAL[2], room_mid_x - 0.2, m23_y + 0.2, m23_columns[-2] + 0.13, m23_y + 1.4)
+via(1, room_mid_x, m23_y + 0.8)
+
+# vcp: XM25 drains and the XM23 gate, up the pin track
+for column in m25_columns[1::2]:
+    vias(1, column - 0.13, nmos_y + 3.0, column + 0.13, nmos_y + 4.6)
+box(METAL[2], m25_columns[1] - 0.13, nmos_y + 3.0, vcp_x + 0.2, nmos_y + 4.6)
+box(METAL[2], vcp_x - 0.2, nmos_y + 3.0, vcp_x + 0.2, m23_y - 0.25)
+box(METAL[1], m23_gates[0][0], m23_y - 0.53, vcp_x + 0.2, m23_y - 0.27)
+via(1, vcp_x, m23_y - 0.4)
+label(2, 'vcp', vcp_x - 0.2, nmos_y + 5.5, vcp_x + 0.2, nmos_y + 6.5)
+
+# room_top: XM23 sources and well, over to the leg strap
+for column in m23_columns[0::2]:
+    vias(1, column - 0.13, m23_y + 2.4, column + 0.13, m23_y + 3.8)
+box(METAL[2], m23_columns[0] - 0.13, m23_y + 2.4, LEG_VIA_X + 0.155, m23_y + 3.8)
+place('ntap1', {'w': '1.86u', 'l': '1u'}, m23_x, m23_y + 5.0)
+box(NWELL, m23_x - 0.62, m23_y - 0.62, m23_x + 2.48, m23_y + 6.24)
+box(METAL[2], m23_x + 0.21, m23_y + 2.4, m23_x + 1.65, m23_y + 5.97)
+vias(1, m23_x + 0.21, m23_y + 5.03, m23_x + 1.65, m23_y + 5.97)
 
 # vss: left bar joins every ptap, bottom bar joins the rppd ends
 box(METAL[1], vss_bar[0], 0.0, vss_bar[1], cascode_ptap + 0.62)

@@ -32,6 +32,7 @@ PRBS7_STOP = PRBS7_START + len(PRBS7_BITS) * PERIOD + LATEST + 50e-12
 
 MOD_TARGET, BIAS_TARGET = 4.0e-3, 6.0e-3
 MOD_NOMINAL, BIAS_NOMINAL = 40, 25
+MOD_TOP = 63
 VF_NOMINAL = 1.85
 NOMINAL = {"vdd": 1.2, "vddh": 3.3, "temp": 27.0}
 
@@ -311,6 +312,17 @@ def trimmed(root, folder):
     bench.write_points()
 
 
+def range_top(root, folder):
+    """The trim pattern at the top mod code: the trim can end in range only where this reaches the target."""
+    bench = Channel(root, folder)
+    time, current = bench.run(MOD_TOP, BIAS_NOMINAL, **NOMINAL)
+    found = eye.eye_centre(time, current, TRIM_BITS, PERIOD, TRIM_START, SKIP, LATEST)
+    tail = bench.session.vector(TAIL)[time >= TRIM_START + SKIP * PERIOD]
+    _print("mod_top_ma", found.amplitude * 1e3)
+    _print("mean_top_ma", found.mean * 1e3)
+    _print("dac_mirror_vsd_min_v", NOMINAL["vddh"] - tail.max())
+
+
 def flatness(root, folder):
     bench = Channel(root, folder)
     mod, bias = bench.trim()
@@ -347,8 +359,8 @@ def dac_writes(root, folder):
 
 
 def main(argv):
-    benches = {"channel": channel, "trim": trimmed, "flatness": flatness, "supply_order": supply_order,
-               "dac_writes": dac_writes}
+    benches = {"channel": channel, "trim": trimmed, "flatness": flatness, "range": range_top,
+               "supply_order": supply_order, "dac_writes": dac_writes}
     if len(argv) != 2 or argv[1] not in benches:
         raise SystemExit(f"usage: python3 -m matchtrim.bench {{{','.join(benches)}}}")
     root, folder = Path.cwd(), Path(environment("dir"))

@@ -8,7 +8,7 @@ xamplifier rx_p rx_n la_p la_n nbias vdd vss limiting_amp
 xdriver la_p la_n out tail bias_node nbias ib_vcn ib_vcp ib_keep vddh vdd vss output_driver
 
 * currents
-xmod mod0 mod1 mod2 mod3 mod4 mod5 nbias tail vcasn vddh vss mod_dac
+xmod mod0 mod1 mod2 mod3 mod4 mod5 nbias tail vcasn ib_vcp vddh vss mod_dac
 xbias bias0 bias1 bias2 bias3 bias4 bias5 nbias bias_node vcasn vddh vss bias_dac
 xreference iref nbias ib_vcn ib_vcp ib_keep vcasn vdd vddh vss reference
 
@@ -26,7 +26,7 @@ xwire_bias bias_node vss cparasitic c=30f
 * wire loads, estimates: bias distribution
 xwire_nbias nbias vss cparasitic c=60f
 xwire_vcn ib_vcn vss cparasitic c=15f
-xwire_vcp ib_vcp vss cparasitic c=15f
+xwire_vcp ib_vcp vss cparasitic c=30f
 xwire_keep ib_keep vss cparasitic c=15f
 xwire_vcasn vcasn vss cparasitic c=30f
 

@@ -13,6 +13,7 @@ C {ipin.sym} -400 -300 0 0 {name=p6 lab=mod5}
 C {ipin.sym} -400 -280 0 0 {name=p7 lab=nbias}
 C {opin.sym} -400 -260 0 0 {name=p8 lab=iout}
 C {ipin.sym} -400 -240 0 0 {name=p9 lab=vcasn}
+C {iopin.sym} -400 -230 0 0 {name=p12 lab=vcp}
 C {iopin.sym} -400 -220 0 0 {name=p10 lab=vddh}
 C {iopin.sym} -400 -200 0 0 {name=p11 lab=vss}
 T {output mirror 4:32} 0 -700 0 0 0.3 0.3 {}
@@ -176,3 +177,27 @@ C {lab_pin.sym} 1120 -440 0 1 {name=lu25 sig_type=std_logic lab=nunit}
 C {lab_pin.sym} 1120 -470 0 1 {name=lu26 sig_type=std_logic lab=vss}
 T {replica of M10 at its code-40 density: ncas sits one hv gate-source
 above nunit, so the units' drains sit near the unit diode's} 1190 -480 0 0 0.2 0.2 {}
+T {room for the stack: I_dac/64 into the cascode replica} 1700 -700 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -560 0 0 {name=M22 l=1u w=100u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1720 -590 0 1 {name=lrM22t sig_type=std_logic lab=vddh}
+C {lab_pin.sym} 1680 -560 0 0 {name=lrM22g sig_type=std_logic lab=pgate}
+C {lab_pin.sym} 1720 -530 0 1 {name=lrM22s sig_type=std_logic lab=room_top}
+C {lab_pin.sym} 1720 -560 0 1 {name=lrM22b sig_type=std_logic lab=vddh}
+T {a spare mirror unit, I_dac/32} 1790 -570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1700 -440 0 0 {name=M23 l=0.4u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1720 -470 0 1 {name=lrM23t sig_type=std_logic lab=room_top}
+C {lab_pin.sym} 1680 -440 0 0 {name=lrM23g sig_type=std_logic lab=vcp}
+C {lab_pin.sym} 1720 -410 0 1 {name=lrM23s sig_type=std_logic lab=room_mid}
+C {lab_pin.sym} 1720 -440 0 1 {name=lrM23b sig_type=std_logic lab=room_top}
+T {at the steering cascode's density, so the leg sits as deep as the mirror} 1790 -450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1700 -320 0 0 {name=M24 l=1u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1720 -350 0 1 {name=lrM24t sig_type=std_logic lab=room_mid}
+C {lab_pin.sym} 1680 -320 0 0 {name=lrM24g sig_type=std_logic lab=room_mid}
+C {lab_pin.sym} 1720 -290 0 1 {name=lrM24s sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1720 -320 0 1 {name=lrM24b sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 -320 0 0 {name=M25 l=1u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 -350 0 1 {name=lrM25t sig_type=std_logic lab=vcp}
+C {lab_pin.sym} 1980 -320 0 0 {name=lrM25g sig_type=std_logic lab=room_mid}
+C {lab_pin.sym} 2020 -290 0 1 {name=lrM25s sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2020 -320 0 1 {name=lrM25b sig_type=std_logic lab=vss}
+T {2:1, adds I_dac/64 to the cascode replica's 45 uA} 1790 -250 0 0 0.2 0.2 {}

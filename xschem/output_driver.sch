@@ -136,13 +136,13 @@ T {cascode gate vcp} 800 40 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 900 120 0 0 {name=R7 w=2e-6 l=31.1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 90 0 1 {name=l86 sig_type=std_logic lab=vddh}
 C {lab_pin.sym} 900 150 0 1 {name=l87 sig_type=std_logic lab=vcp_top}
-T {4.0 kohm, room for switch and mirror} 840 165 0 0 0.2 0.2 {}
+T {4.0 kohm at 45 uA plus I_dac/64 from the modulation DAC: room for switch and mirror} 840 165 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 880 240 0 0 {name=M14 l=0.4u w=4.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 900 210 0 1 {name=l88 sig_type=std_logic lab=vcp_top}
 C {lab_pin.sym} 900 270 0 1 {name=l89 sig_type=std_logic lab=ib_vcp}
 C {lab_pin.sym} 860 240 0 0 {name=l90 sig_type=std_logic lab=ib_vcp}
 C {lab_pin.sym} 900 240 0 1 {name=l91 sig_type=std_logic lab=vcp_top}
-T {replica at 22 uA/um, the on cascode} 820 285 0 0 0.2 0.2 {}
+T {replica at the on cascode's density at every code} 820 285 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1100 180 0 0 {name=C4 model=cap_cmim w=57.7e-6 l=57.7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1100 150 0 1 {name=l92 sig_type=std_logic lab=vddh}
 C {lab_pin.sym} 1100 210 0 1 {name=l93 sig_type=std_logic lab=ib_vcp}

@@ -46,7 +46,8 @@ C {lab_pin.sym} 920 -180 0 1 {name=l24 sig_type=std_logic lab=ib_vcp}
 C {lab_pin.sym} 880 -150 0 0 {name=l25 sig_type=std_logic lab=vcasn}
 C {lab_pin.sym} 920 -120 0 1 {name=l26 sig_type=std_logic lab=ib_vcp_low}
 C {lab_pin.sym} 920 -150 0 1 {name=l27 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=M3 l=0.5u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=M3 l=0.5u w=4.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {45 uA, the fixed part of the cascode replica's current} 990 -10 0 0 0.2 0.2 {}
 C {lab_pin.sym} 920 -30 0 1 {name=l28 sig_type=std_logic lab=ib_vcp_low}
 C {lab_pin.sym} 880 0 0 0 {name=l29 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 920 30 0 1 {name=l30 sig_type=std_logic lab=vss}

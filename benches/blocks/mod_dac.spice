@@ -38,7 +38,7 @@ vkeep ib_keep 0 {vddh-0.7}
 vtail iout 0 {vddh-0.25}
 
 xref iref nbias ib_vcn ib_vcp ib_keep vcasn vdd vddh 0 reference
-xdac mod0 mod1 mod2 mod3 mod4 mod5 nbias iout vcasn vddh 0 mod_dac
+xdac mod0 mod1 mod2 mod3 mod4 mod5 nbias iout vcasn ib_vcp vddh 0 mod_dac
 
 .control
 set num_threads=1
@@ -91,7 +91,7 @@ while c < 64
   end
   op
   let icode[c] = i(vtail)
-  foreach e v(nbias) v(xref.ib_vcn_low) v(xref.ib_vcp_low) v(xref.ib_keep_low) v(xref.ib_vcn_low)-v(nbias) v(xdac.sum) v(xdac.sum)-v(nbias) v(xdac.sum)-v(xdac.tap0) v(xdac.sum)-v(xdac.tap5) v(mod0) v(mod5) v(mod0)-v(xdac.tap0) v(mod5)-v(xdac.tap5) v(vddh)-v(xdac.pgate) v(vddh)-v(iout) v(xdac.pgate)-v(iout)
+  foreach e v(nbias) v(xref.ib_vcn_low) v(xref.ib_vcp_low) v(xref.ib_keep_low) v(xref.ib_vcn_low)-v(nbias) v(xdac.sum) v(xdac.sum)-v(nbias) v(xdac.sum)-v(xdac.tap0) v(xdac.sum)-v(xdac.tap5) v(mod0) v(mod5) v(mod0)-v(xdac.tap0) v(mod5)-v(xdac.tap5) v(vddh)-v(xdac.pgate) v(vddh)-v(iout) v(xdac.pgate)-v(iout) v(vddh)-v(xdac.room_top) v(xdac.pgate)-v(xdac.room_top)
     let stress = mx(stress, abs($e))
   end
   if c = 40
@@ -134,7 +134,7 @@ alter vm5 dc = 0
 alter vdd dc = 0
 op
 let iout_vdd_off_ua = i(vtail) * 1e6
-foreach e v(nbias) v(xref.ib_vcn_low) v(xdac.sum) v(xdac.sum)-v(nbias) v(vddh)-v(xdac.pgate) v(vddh)-v(iout) v(xdac.pgate)-v(iout)
+foreach e v(nbias) v(xref.ib_vcn_low) v(xdac.sum) v(xdac.sum)-v(nbias) v(vddh)-v(xdac.pgate) v(vddh)-v(iout) v(xdac.pgate)-v(iout) v(vddh)-v(xdac.room_top) v(xdac.pgate)-v(xdac.room_top)
   let stress = mx(stress, abs($e))
 end
 alter vdd dc = $&vd
@@ -147,7 +147,7 @@ alter vm5 dc = $&vd
 alter iref dc = 0
 op
 let iout_iref_off_ua = i(vtail) * 1e6
-foreach e v(nbias) v(xref.ib_vcn_low) v(xdac.sum) v(xdac.sum)-v(nbias) v(xdac.sum)-v(xdac.tap5) v(mod5) v(mod5)-v(xdac.tap5) v(vddh)-v(xdac.pgate) v(vddh)-v(iout) v(xdac.pgate)-v(iout)
+foreach e v(nbias) v(xref.ib_vcn_low) v(xdac.sum) v(xdac.sum)-v(nbias) v(xdac.sum)-v(xdac.tap5) v(mod5) v(mod5)-v(xdac.tap5) v(vddh)-v(xdac.pgate) v(vddh)-v(iout) v(xdac.pgate)-v(iout) v(vddh)-v(xdac.room_top) v(xdac.pgate)-v(xdac.room_top)
   let stress = mx(stress, abs($e))
 end
 let lv_stress_v = stress

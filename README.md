@@ -147,8 +147,11 @@ drain feeds an hv PMOS steering cascode (250 um), one into out and one into a 40
 also gets 1.9 mA from an lv PMOS keep-alive (300u/0.5u, a mirror of ib_keep, so its current does not move with
 temperature), which keeps the cascode on through its off bits, and the out side's keep-alive is part of the bias. The
 bias DAC's current reaches out through its own 100 um hv PMOS cascode, so the bias mirror never sees the data. The
-cascode gate comes from an hv PMOS replica at the on cascode's density under 4.0 kohm, which sets the switch drains
-about 0.37 V under vddh. At ss and 85 C the hv PMOS needs about 0.5 V across it, so with vddh at 3.15 V the out
+cascode gate comes from an hv PMOS replica under 4.0 kohm that carries 45 uA from the reference and I_dac/64 from the
+modulation DAC (a spare unit of its output mirror, I_dac/32, through a 2:1 hv NMOS mirror), so the replica runs near the
+on cascode's density at every code. The switch drains then sit 0.38, 0.45 and 0.54 V under vddh at mod codes 25, 40
+and 63 (tt, 27 C, DC on the extracted DAC), and the room for the DAC mirror and the on switch grows with the code that
+a corner's trim needs. At ss and 85 C the hv PMOS needs about 0.5 V across it, so with vddh at 3.15 V the out
 cascode leaves saturation as out nears 2.3 V (see the flatness row), and the keep-alive keeps only about 20 mV over
 its saturation voltage at code 52.
 
@@ -195,7 +198,7 @@ and the choice of 0.35 pF made for held gates does not apply. Runs on the schema
 | Block | Size | Picture |
 |---|---|---|
 | output_driver | 241 x 220 um | `doc/output_driver_layout.png` |
-| mod_dac | 175 x 179 um | `doc/mod_dac_layout.png` |
+| mod_dac | 188 x 179 um | `doc/mod_dac_layout.png` |
 
 The DAC's 63 units are one device each, in a common-centroid array of three rows with a ring of dummies, every bit's
 centroid at the array centre and the unit diode's four fingers around bit 0. The bit-gate lines run on Metal2 along
@@ -237,9 +240,9 @@ ramps at ff and 85 C, can also take sg13_lv devices past 1.26 V.
 | input_receiver | vdd | two 50 ohm rppd to a decoupled common-mode node, one lv NMOS CML stage | 3.2 mA |
 | limiting_amp | vdd | two lv NMOS CML stages with rppd loads, driving the pre-driver pair | 2.5 mA and 6.7 mA, tails biased at 1.7 uA/um from nbias |
 | output_driver | vddh, vdd | pre-driver with a swing loop and an off-level regulator, lv PMOS switches, hv steering cascodes with lv PMOS keep-alives, bias cascode, 0.8 pF feed-forward, cascode bias | 20 mA pre-driver, 1.9 mA a keep-alive, 0.6 mA of loops and replicas |
-| mod_dac | vdd, vddh | 63 lv NMOS units of 12.5 uA (one m-instance a bit) on a unit diode, hv NMOS cascode, lv PMOS mirror 4:32 of 1 um length | 4 mA out at code 40 |
+| mod_dac | vdd, vddh | 63 lv NMOS units of 12.5 uA (one m-instance a bit) on a unit diode, hv NMOS cascode, lv PMOS mirror 4:32 of 1 um length, a spare mirror unit that adds I_dac/64 to the cascode replica's current on vcp | 4 mA out at code 40, 0.13 mA in the room leg |
 | bias_dac | vdd, vddh | as mod_dac | 2.5 mA out at code 25 |
-| reference | vdd, vddh | lv NMOS diode for iref, three 100 uA sinks under hv NMOS cascodes, the cascode gate vcasn from an lv and an hv diode in series | 0.5 mA |
+| reference | vdd, vddh | lv NMOS diode for iref, two 100 uA sinks and a 45 uA sink under hv NMOS cascodes, the cascode gate vcasn from an lv and an hv diode in series | 0.45 mA |
 
 Every CML load pair in the vdd domain hangs from vdd through a shared rppd, and every CML output has a bleeder, so no
 output rests at vdd even with iref absent. The cascode sources, the tail and the bias node have 50 kohm rppd pull-ups
