@@ -1,6 +1,9 @@
 * mod_dac code writes from CMOS drivers: 42 to 63, 63 to 21 and 21 to 63
 .param vdd=1.2 vddh=3.3
 .options method=gear reltol=1e-4
+* pivrel 1e-2: at tt the default 1e-3 lets the solver reorder the extracted DAC's matrix around small pivots, which
+* fills it in to 410 thousand entries (0.2 s a factor, hours for the run); 1e-2 keeps the fill under a thousand
+.options pivrel=1e-2
 
 vvdd vdd 0 {vdd}
 vvddh vddh 0 {vddh}

@@ -12,7 +12,8 @@ xmnbias nbias nbias 0 0 sg13_lv_nmos w=10u l=0.5u ng=2
 iitail vddh itail 5.2m
 iibias vddh ibias 2.5m
 ivcn ib_vcn 0 100u
-ivcp ib_vcp 0 100u
+* the cascode replica: 45 uA from the reference and I_dac/64 from the DAC's room leg, 81 uA at code 52
+ivcp ib_vcp 0 126u
 ikeep ib_keep 0 100u
 
 * limiting amplifier levels: high 40 mV under vdd, 0.5 V a side, 50 ohm, 35 ps edges

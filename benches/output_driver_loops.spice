@@ -12,8 +12,9 @@ xmnbias nbias nbias 0 0 sg13_lv_nmos w=10u l=0.5u ng=2
 iitail vddh itail 4.0m
 iibias vddh ibias 2.5m
 ivcn ib_vcn 0 100u
-* steering cascode bias with a 10% step at 600 ns, which moves the switch tail and so the off-level reference
-ivcp ib_vcp 0 pwl(0 100u 600n 100u 601n 110u)
+* steering cascode bias (45 uA from the reference and 62.5 uA from the DAC's room leg at 4.0 mA) with a 10% step at
+* 600 ns, which moves the switch tail and so the off-level reference
+ivcp ib_vcp 0 pwl(0 107.5u 600n 107.5u 601n 118.25u)
 ikeep ib_keep 0 100u
 
 * out switch held on

@@ -12,7 +12,8 @@ xmnbias nbias nbias 0 0 sg13_lv_nmos w=10u l=0.5u ng=2
 iitail vddh itail 4.0m
 iibias vddh ibias 2.5m
 ivcn ib_vcn 0 100u
-ivcp ib_vcp 0 100u
+* the cascode replica: 45 uA from the reference and I_dac/64 from the DAC's room leg, 62.5 uA at 4.0 mA
+ivcp ib_vcp 0 107.5u
 ikeep ib_keep 0 100u
 
 * limiting amplifier levels, 50 ohm a side, 35 ps edges, runs of ten 100 ps bits starting low

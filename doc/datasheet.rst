@@ -229,23 +229,27 @@ The codes found in the sign-off run (output driver and modulation DAC extracted,
      - Mismatch samples, mod
      - Mismatch samples, bias
    * - tt
-     - 38, 20
-     - 36 to 41
-     - 19 to 22
+     - 37, 20
+     - 33 to 42
+     - 20 and 21
    * - ss
      - 29, 25
-     - 23 to 32
-     - 24 to 29
+     - 19 to 36
+     - 25 to 33
    * - ff
-     - 50, 15
-     - 47 and 48, one sample out of range
-     - 16 and 17
+     - 43, 16
+     - 41 to 51
+     - 15 to 17
+
+Mismatch sample 1 at ss trims to mod code 19, below the 28 to 52 that keeps a margin for the VCSEL's spread; that
+die carries the most at the nominal codes (4.67 mA at codes 40 and 25, -20 C and 3.15 V, against 4.04 mA for
+sample 3). The row ``mod_code_range`` judges the channel run alone.
 
 Electrical characteristics
 ==========================
 
-The table comes from signoff run signoff/laser_driver.toml in the CI run of the commit "Trim rows on the shielded
-DAC", which every figure in this document names as "the sign-off run". The channel runs PRBS7 at 10 Gb/s from 200 mVppd at the
+The table comes from signoff run signoff/laser_driver.toml in the CI run of the commit "Benches and figures on the
+code-following replica", which every figure in this document names as "the sign-off run". The channel runs PRBS7 at 10 Gb/s from 200 mVppd at the
 pins with the codes trimmed at 27 C for the corner, then measures at the corner. Every eye is judged on the running
 channel, the trim pattern on its 14th repetition and the PRBS7 on its second period after 15 repetitions of the trim
 pattern. The trim rows run both temperature
@@ -269,8 +273,8 @@ Eye
    period from its ninth bit. Signoff run signoff/laser_driver.toml, channel bench, output driver and modulation DAC extracted, the other
    blocks schematic.
 
-The eye is open to 2.8 mA at tt and ff (2.99 and 2.88 mA, with 19.2 and 16.4 ps of data-dependent jitter). At ss it
-is 2.45 mA with 24.7 ps, because the front end's slow edges leave the gates crossing where both switches are weak.
+The eye is open to 2.8 mA at tt and ff (2.97 and 2.90 mA, with 19.4 and 17.0 ps of data-dependent jitter). At ss it
+is 2.46 mA with 24.5 ps, because the front end's slow edges leave the gates crossing where both switches are weak.
 
 Modulation and bias
 -------------------
@@ -288,10 +292,11 @@ Modulation and bias
    and mismatch sample that trims, with the ±5% band shaded. Signoff run signoff/laser_driver.toml, trim bench, output driver
    and modulation DAC extracted, the other blocks schematic.
 
-At ff one of the three mismatch samples reaches only 3.990 mA at mod code 63, so its trim ends out of range and its
-runs give no value, and the table gives neither trim row a figure. Over the 32 runs that trim, the bias after trim
-holds 5.72 to 6.20 mA, and the modulation after trim spans 3.05 to 4.36 mA. The modulation moves with temperature,
-because the front end does not switch the pre-driver fully when hot and the settled amplitude drifts.
+Every trim ends in range: at mod code 63 and 27 C the trim pattern reaches 4.82 to 5.26 mA at tt, 5.06 to 5.38 mA at
+ss and 4.32 to 5.10 mA at ff over the three mismatch samples (row ``mod_range_top``, at least 4.0 mA). Over the 36
+trim runs the bias after trim holds 5.72 to 6.20 mA, and the modulation after trim spans 2.94 to 4.38 mA. The
+modulation moves with temperature, because the front end does not switch the pre-driver fully when hot and the
+settled amplitude drifts, and it falls most at 85 C, 3.15 V and Vf 2.3 V, where the out cascode leaves saturation.
 
 Forward voltage
 ---------------
@@ -303,7 +308,7 @@ Forward voltage
    extracted, the other blocks schematic.
 
 The amplitude falls as the forward voltage rises, because the 250 um out cascode nears the edge of saturation at ss.
-Over 1.6 to 2.3 V it moves 9.4 to 11.2%. At DC the out current in the one state falls only 1.5% over the same range
+Over 1.6 to 2.3 V it moves 7.5 to 9.6%. At DC the out current in the one state falls only 1.5% over the same range
 at ss and 85 C (compliance sweep of the model bench in the sign-off run), so most of the loss is the main path slowing
 near the knee rather than lost current.
 
@@ -329,15 +334,15 @@ blocks schematic).
    * - vdd domain
      - 17.4
    * - vddh, current through out
-     - 19.9
+     - 20.0
    * - vddh, the rest (pre-driver and its loops, DACs, reference side, keep-alives, dummy load)
-     - 85.4
+     - 85.8
    * - total
-     - 122.8
+     - 123.2
 
 The out share is vddh times the mean junction current over the PRBS7 run. The VCSEL with its series resistance
 dissipates about half of it, and the output stage's cascodes the rest. The row is judged at tt alone. In the sign-off
-run the channel draws 112.8 mW at ss and 133.0 mW at ff.
+run the channel draws 112.9 mW at ss and 133.1 mW at ff.
 
 Layout
 ======
@@ -429,31 +434,31 @@ are judged on the same PRBS7 period.
      - ss
      - ff
    * - eye-centre amplitude, model (mA)
-     - 4.09
-     - 3.91
-     - 3.95
+     - 4.11
+     - 3.92
+     - 3.99
    * - eye-centre amplitude, transistors (mA)
-     - 4.08
-     - 3.84
-     - 4.00
+     - 4.13
+     - 3.89
+     - 4.06
    * - ``model_agreement``, amplitude error (%), limit 5
-     - 0.14
-     - 1.72
-     - 1.17
+     - 0.39
+     - 0.73
+     - 1.66
    * - mean, model against transistors (mA)
-     - 6.68 / 6.57
-     - 6.61 / 6.53
-     - 6.74 / 6.65
+     - 6.78 / 6.67
+     - 6.69 / 6.60
+     - 6.87 / 6.78
    * - eye height, model against transistors (mA)
-     - 3.59 / 3.05
-     - 3.05 / 2.54
-     - 3.61 / 3.17
+     - 3.58 / 3.05
+     - 3.03 / 2.36
+     - 3.59 / 3.10
    * - DDJ, model against transistors (ps)
-     - 6.0 / 18.8
-     - 7.9 / 20.5
-     - 2.4 / 12.1
+     - 5.5 / 18.8
+     - 7.5 / 22.1
+     - 2.0 / 13.8
 
-The model meets its row at every corner (1.7% at ss the largest), and its mean is within 1.7%. Its eye is more open and its jitter smaller than
+The model meets its row at every corner (1.7% at ff the largest), and its mean is within 1.7%. Its eye is more open and its jitter smaller than
 the transistors', and its compliance knee is static while most of the flatness loss at ss is dynamic, so eye height,
 jitter and flatness are to be taken from the transistors. On the whole PRBS15 the model, fitted the same way at each
 corner, gives an eye height of 3.52, 2.90 and 3.40 mA, 4.2, 5.4 and 2.2 ps of jitter and an amplitude of 3.97, 3.70
@@ -482,41 +487,34 @@ best over the row's corners and conditions.
      - Cause
    * - ``eye_height``
      - at least 2.8 mA
-     - 2.45 mA at ss, 2.99 at tt, 2.88 at ff
+     - 2.46 mA at ss, 2.97 at tt, 2.90 at ff
      - The front end's slow edges leave the gates crossing where both switches are weak.
    * - ``ddj``
      - at most 20 ps
-     - 24.7 ps at ss, 19.2 at tt, 16.4 at ff
+     - 24.5 ps at ss, 19.4 at tt, 17.0 at ff
      - As the eye height.
    * - ``mod_trimmed``
      - 3.8 to 4.2 mA
-     - 3.05 to 4.36 mA, 25 of the 32 runs that trim outside, no value from the four runs of ff sample 3
+     - 2.94 to 4.38 mA, 30 of the 36 runs outside; least 3.14, 3.26 and 2.94 mA at tt, ss and ff
      - After a trim at 27 C the eye-centre amplitude over the settled one falls between -20 and 85 C, and the settled
-       amplitude drifts, because the front end does not switch the pre-driver fully when hot.
-   * - ``bias_trimmed``
-     - 5.7 to 6.3 mA
-     - 5.72 to 6.20 mA over the 32 runs that trim, no value from the four runs of ff sample 3
-     - The modulation trim of ff sample 3 ends out of range (3.990 mA at code 63), so the bias is not trimmed.
+       amplitude drifts, because the front end does not switch the pre-driver fully when hot; at 3.15 V and Vf 2.3 V
+       the out cascode leaves saturation.
    * - ``flatness``
      - at most 5%
-     - 11.2, 10.2 and 9.4% at ss (85, 27 and -20 C)
+     - 9.6, 8.4 and 7.5% at ss (85, 27 and -20 C)
      - The out cascode needs 0.54 V at ss and 85 C. Wider cascodes met the row but ran the trim out of code at ff.
    * - ``edge_share``
      - -5 to 5%
-     - 56.1% at ss and -20 C, -20.0% at ff and 85 C, -5.8 to 11.4% at tt
+     - 57.6% at ss and -20 C, -20.8% at ff and 85 C, -7.4 to 12.2% at tt
      - The feed-forward's charge follows the passive corners, and the main path's speed follows temperature.
-   * - ``step_per_code``
-     - 90 to 110 uA
-     - 86.2 uA at tt, 70.7 at ss, 89.4 at ff
-     - The DAC alone gives 98 to 101 uA. The rest is lost to the keep-alive's change and the tail's compression.
    * - ``swing_temperature``
      - at most 3%
-     - 20.4% at ff, 13.8 at tt, 12.2 at ss
+     - 19.6% at ff, 13.6 at tt, 12.2 at ss
      - The front end does not steer the pre-driver's tail fully when hot; the swing loop holds the settled swing
-       within 1.3 to 3.0% at tt and ss in the output driver's gate bench.
+       within 1.2 to 2.6% at tt and ss in the output driver's gate bench.
 
-The stretch rows ``ddj_stretch`` (24.7 ps at ss against 12 ps) and ``flatness_2v5`` (20.3 to 21.4% against 5%) are
-missed too and gate nothing. The project's rows ``eye_step_per_code`` and ``amplifier_limits`` and six rows of the output
+The stretch rows ``ddj_stretch`` (24.5 ps at ss against 12 ps) and ``flatness_2v5`` (17.0 to 19.2% against 5%) are
+missed too and gate nothing. The project's rows ``eye_step_per_code`` and ``amplifier_limits`` and four rows of the output
 driver's own configuration are missed as well (README, Results). The causes and the attempts made are recorded in the
 design notes, in the sections Compliance at the top of the forward-voltage range, Code range across corners and Gate
 drive.

@@ -924,8 +924,9 @@ and by how far the cascode source moves (0.29 to 0.37 V at code 40). Three attem
 - 800u/0.8u at 1.9 mA: 72 to 78 uA at code 40, with a longer main-path delay.
 
 A DC sweep of a bare hv PMOS of 3200u/0.8u gave 24 to 33 uA, but it would put about 2 pF on the cascode source. The
-keep-alive shares the room above the cascode source with the DAC mirror and the switch, so both its rows wait for the
-compliance stack. ``keep_alive_margin`` and ``keep_alive_change`` stand on the pending list.
+keep-alive shares the room above the cascode source with the DAC mirror and the switch. Since the replica current
+follows the code, ``keep_alive_margin`` is met at code 52 and ``keep_alive_change`` (82 to 88 uA) stands on the
+pending list (Output driver benches on the code-following replica).
 
 Front end
 ---------
@@ -1088,3 +1089,25 @@ vss bar and the Metal3 ones to the bottom bar. The array rows grew from 16.3 to 
 1.07 and 1.19 V at tt, ss and ff (``signoff run signoff/mod_dac.toml``). The output current, step and DNL rows did
 not move. The buffers' own output PMOS sees 1.29 V from bulk to drain at ff, because a buffer's output dips 30 mV
 under ground at its own edge, so the row judges the DAC and the reference block alone.
+
+Output driver benches on the code-following replica
+---------------------------------------------------
+The output driver's gate, step and loop benches fed the steering cascodes' replica a fixed 100 uA after the replica's
+current came to follow the code, so they judged a bias the design no longer makes. They now feed it what the
+reference and the DAC's room leg give, 45 uA and I_dac/64: 126 uA at code 52 in the gate bench and 107.5 uA at
+4.0 mA in the step and loop benches. R7 then drops 0.10 V more at code 52, and at ff and 85 C the switch tail sits
+0.12 V lower (3.16 against 3.28 V), while the off gate moves 0.03 V, so the off gate stands 0.18 V under the tail
+instead of 0.26 V and the off switch carries 0.25% of the tail (1.46% before). The keep-alive keeps 203 mV over its
+saturation voltage at ss, 85 C (17 mV before) and changes by 82 to 88 uA between the states (127 to 174 uA before);
+the pre-driver's tail keeps 44 mV at ss and 85 C (45 mV before), the step reads 3.89, 3.85 and 3.89 mA (3.87, 3.83
+and 3.88 before), and the main path's delay from the gate crossing to the cascode source grows to 38 to 45 ps at
+85 C (30 to 32 ps before) (``signoff sim signoff/output_driver.toml gates step loops``, extracted, both benches
+on the same netlists).
+
+Code-write bench at tt
+----------------------
+With the room leg in the extracted DAC, ``benches/mod_dac_writes.spice`` did not finish at tt: ngspice's sparse
+solver, at its default relative pivot threshold of 1e-3, ordered the matrix around small pivots and filled it in to
+410 thousand entries (22 thousand before fill-in), so each factorisation took 0.2 s; ss and ff ran in three
+minutes. The bench sets ``pivrel`` to 1e-2, which keeps the fill under a thousand. tt now runs in three minutes and
+reads 1.132 V, and ss reads 1.07072 V with either threshold (``signoff sim signoff/mod_dac.toml writes``).

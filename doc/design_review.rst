@@ -455,7 +455,7 @@ are on the pending list or not yet built.
      - The lv PMOS keep-alive whose drain moves with the cascode's gate-source voltage left 2.7% of spread; a keep-alive
        rising with temperature made the settled drift 4.7%.
      - The keep-alive is a mirror of ib_keep at 1.9 mA, constant over temperature. Its change between states stays at
-       91 to 173 uA, because it has no room for a cascode (PV2).
+       82 to 88 uA at code 52, because it has no cascode (PV2).
      - Output driver rows ``keep_alive_margin`` and ``keep_alive_change``, on the pending list.
    * - GD4
      - high
@@ -511,7 +511,8 @@ are on the pending list or not yet built.
    * - PV2
      - high
      - A 2.5 mA keep-alive in the 0.31 V above the cascode source changes 0.17 to 0.24 mA between states.
-     - Its own rows; not met (GD3).
+     - The replica current follows the code, which leaves it 203 mV over its saturation voltage at ss, 85 C and
+       code 52; its change is not met (GD3).
      - Output driver rows ``keep_alive_margin`` and ``keep_alive_change``.
    * - PV5
      - high

@@ -25,75 +25,74 @@ layouts.
 ## Results
 
 The figures below come from `signoff run signoff/laser_driver.toml` in the CI run (`.ci/run` in a fresh clone) of the
-commit "Trim rows on the shielded DAC", with the output driver and the modulation DAC taken from their extracted
+commit "Benches and figures on the code-following replica", with the output driver and the modulation DAC taken from their extracted
 layouts (capacitance only, parallel fingers merged) and the other blocks from their schematics: PRBS7 at 10 Gb/s, 200 mVppd at the pins, trim to 4 mA and
 6 mA at 27 C for each corner, then the run at the corner. Every eye is judged on the running channel (see Trim). The
 trim rows run both temperature ends and both vddh ends at each corner with three fixed-seed mismatch samples. signoff
 labels these figures "schematic"; the cell netlist of every run says that output_driver and mod_dac are "extracted by
-the project". The status is signoff's verdict. The previous column gives the same design from the run of the commit
-"Gate drive with a swing loop and an off-level regulator", whose benches judged the first trim pattern and the first
-PRBS7 period after the start, and the model column the Verilog-A model's figures from the model bench, on PRBS7 at the
+the project". The status is signoff's verdict. The previous column gives the design before the steering cascode replica
+followed the code, from the run of the commit "Trim rows on the shielded DAC", and the model column the Verilog-A model's figures from the model bench, on PRBS7 at the
 fixed codes 40 and 25, beside the transistors' at the same codes.
 
 | Row | Limit | tt | ss | ff | Status | Previous (tt, ss, ff) | Model, codes 40 and 25 (tt, ss, ff) |
 |---|---|---|---|---|---|---|---|
 | function, bit errors | 0 | 0 | 0 | 0 | met | 0, 0, 0 | |
-| eye_height, junction current | ≥ 2.8 mA | 2.99 | 2.45 | 2.88 | not met (met at tt and ff) | 2.68, 2.32, 2.97 | 3.59, 3.05, 3.61 (transistors 3.05, 2.54, 3.17) |
-| ddj | ≤ 20 ps | 19.2 | 24.7 | 16.4 | not met (met at tt and ff) | 23.9, 27.3, 17.6 | 6.0, 7.9, 2.4 (transistors 18.8, 20.5, 12.1) |
+| eye_height, junction current | ≥ 2.8 mA | 2.97 | 2.46 | 2.90 | not met (met at tt and ff) | 2.99, 2.45, 2.88 | 3.58, 3.03, 3.59 (transistors 3.05, 2.36, 3.10) |
+| ddj | ≤ 20 ps | 19.4 | 24.5 | 17.0 | not met (met at tt and ff) | 19.2, 24.7, 16.4 | 5.5, 7.5, 2.0 (transistors 18.8, 22.1, 13.8) |
 | lv_stress, PRBS7 run | ≤ 1.26 V | 1.14 | 1.11 | 1.19 | met | 1.14, 1.11, 1.19 | |
 | lv_stress_supply_order | ≤ 1.26 V | 1.18 | 1.21 | 1.23 | met | 1.18, 1.21, 1.23 | |
-| power, vdd and vddh | ≤ 130 mW | 122.8 | | | met | 121.4 | |
-| mod_trimmed | 3.8 to 4.2 mA | 3.22 to 4.25 | 3.11 to 4.15 | 3.05 to 4.36, no value from sample 3 | not met | 3.15 to 4.25, 3.20 to 4.16, 3.00 to 4.45 | |
-| bias_trimmed | 5.7 to 6.3 mA | 5.80 to 6.09 | 5.72 to 6.12 | 5.88 to 6.20, no value from sample 3 | not met | 5.76 to 6.11, 5.70 to 6.16, 5.87 to 6.12 | |
-| mod_untrimmed (reported) | | 3.52 to 4.35 | 3.83 to 4.61 | 3.15 to 4.06 | | 3.68 to 4.81, 4.03 to 4.78, 3.18 to 4.43 | |
-| bias_untrimmed (reported) | | 6.31 to 6.72 | 6.20 to 6.63 | 6.41 to 6.84 | | 6.51 to 6.86, 6.36 to 6.79, 6.63 to 6.92 | |
-| flatness, 1.6 to 2.3 V, ss at -20, 27, 85 C | ≤ 5% | | 9.4, 10.2, 11.2 | | not met | 9.5, 10.2, 11.6 | not modelled: the model's knee is static, see Model |
-| flatness_2v5 (stretch) | ≤ 5% | | 20.3 to 21.4 | | not met | 21.0 to 22.4 | |
-| model_agreement | ≤ 5% | 0.14 | 1.72 | 1.17 | met | 2.41, 0.24, 4.29 | amplitude 4.09, 3.91, 3.95 mA (transistors 4.08, 3.84, 4.00) |
+| power, vdd and vddh | ≤ 130 mW | 123.2 | | | met | 122.8 | |
+| mod_trimmed | 3.8 to 4.2 mA | 3.14 to 4.28 | 3.26 to 4.15 | 2.94 to 4.38 | not met | 3.22 to 4.25, 3.11 to 4.15, 3.05 to 4.36 (no value from ff sample 3) | |
+| bias_trimmed | 5.7 to 6.3 mA | 5.78 to 6.10 | 5.72 to 6.15 | 5.84 to 6.20 | met | 5.80 to 6.09, 5.72 to 6.12, 5.88 to 6.20 (no value from ff sample 3) | |
+| mod_untrimmed (reported) | | 3.48 to 4.57 | 3.76 to 4.81 | 3.03 to 4.22 | | 3.52 to 4.35, 3.83 to 4.61, 3.15 to 4.06 | |
+| bias_untrimmed (reported) | | 6.19 to 6.97 | 6.07 to 6.87 | 6.29 to 7.10 | | 6.31 to 6.72, 6.20 to 6.63, 6.41 to 6.84 | |
+| flatness, 1.6 to 2.3 V, ss at -20, 27, 85 C | ≤ 5% | | 7.5, 8.4, 9.6 | | not met | 9.4, 10.2, 11.2 | not modelled: the model's knee is static, see Model |
+| flatness_2v5 (stretch) | ≤ 5% | | 17.0 to 19.2 | | not met | 20.3 to 21.4 | |
+| model_agreement | ≤ 5% | 0.39 | 0.73 | 1.66 | met | 0.14, 1.72, 1.17 | amplitude 4.11, 3.92, 3.99 mA (transistors 4.13, 3.89, 4.06) |
 
 The project's own rows on the channel bench show whether the DAC sets the modulation:
 
 | Row | Limit | tt | ss | ff | Status | Previous (tt, ss, ff) |
 |---|---|---|---|---|---|---|
-| mod_code_range, trimmed mod code | 28 to 52 | 38 | 29 | 50 | met | 31, 27, 44 |
-| mod_running_trimmed, trim pattern at the trimmed codes, 27 C | 3.8 to 4.2 mA | 4.00 | 4.01 | 3.99 | met | 3.72 at tt |
-| edge_share, eye centre against settled, -20 and 85 C | ±5% | +11.4, -5.8 | +56.1, +22.0 | -10.6, -20.0 | not met | +27.1, +2.7, +58.3, +22.2, -5.0, -18.3 |
-| step_per_code, settled, codes 38 to 42 | 90 to 110 uA | 86.2 | 70.7 | 89.4 | not met | 77.3, 66.3, 82.7 |
-| eye_step_per_code, eye centre, codes 32 to 48 | ≥ 80 uA | 36.9 | 36.0 | 33.9 | not met | 31.7, 39.6, 31.2 |
-| swing_temperature, settled pre-driver swing, -20 against 85 C | ≤ 3% | 13.8 | 12.2 | 20.4 | not met | 14.0, 15.8, 20.7 |
-| bias_movement, bias DAC output with the data | ≤ 2% | 0.53 | 0.53 | 0.59 | met | 0.57, 0.61, 0.61 |
-| amplifier_limits, gate swing at 150 against 250 mVppd | ≤ 2% | 7.3 | 11.7 | 5.0 | not met | 7.3, 11.7, 5.0 |
+| mod_code_range, trimmed mod code | 28 to 52 | 37 | 29 | 43 | met | 38, 29, 50 |
+| mod_running_trimmed, trim pattern at the trimmed codes, 27 C | 3.8 to 4.2 mA | 3.99 | 4.01 | 3.99 | met | 4.00, 4.01, 3.99 |
+| mod_range_top, trim pattern at mod code 63 and bias code 25, 27 C, three samples | ≥ 4.0 mA | 4.82 to 5.26 | 5.06 to 5.38 | 4.32 to 5.10 | met | 3.99 least, ff sample 3 |
+| edge_share, eye centre against settled, -20 and 85 C | ±5% | +12.2, -7.4 | +57.6, +23.7 | -7.8, -20.8 | not met | +11.4, -5.8, +56.1, +22.0, -10.6, -20.0 |
+| step_per_code, settled, codes 38 to 42 | 90 to 110 uA | 109.3 | 103.1 | 109.3 | met | 86.2, 70.7, 89.4 |
+| eye_step_per_code, eye centre, codes 32 to 48 | ≥ 80 uA | 47.6 | 38.8 | 52.5 | not met | 36.9, 36.0, 33.9 |
+| swing_temperature, settled pre-driver swing, -20 against 85 C | ≤ 3% | 13.6 | 12.2 | 19.6 | not met | 13.8, 12.2, 20.4 |
+| bias_movement, bias DAC output with the data | ≤ 2% | 0.54 | 0.51 | 0.63 | met | 0.53, 0.53, 0.59 |
+| amplifier_limits, gate swing at 150 against 250 mVppd | ≤ 2% | 7.4 | 11.6 | 5.5 | not met | 7.3, 11.7, 5.0 |
 
-The settled amplitude of long runs moves 2.6, 13.1 and 11.9% between -20 and 85 C (tt, ss, ff), printed by the
+The settled amplitude of long runs moves 6.8, 12.4 and 2.8% between -20 and 85 C (tt, ss, ff), printed by the
 channel bench as `settled_change_pct`.
 
-At ff the trim of mismatch sample 3 reaches only 3.990 mA at mod code 63, so it stops with the out-of-range error and
-its four trim runs give no value. signoff then takes no value of the trim rows at all, so the trim figures above are
-the trim bench's own over the 32 runs that trim, and `bias_trimmed`, met on every run that trims, stands on the
-pending list with `mod_trimmed` (design notes, Modulation range at ff). The channel, flatness and model figures equal
-those of the same run on the previous commit, before the DAC's gate shields, to the digits shown. The mismatch
-samples do not, because the shielded DAC's extraction orders its devices differently and each fixed seed draws
-another die.
+Every trim ends in range: at code 63 the weakest sample at ff still reaches 4.32 mA, and the trimmed mod codes span
+33 to 42 at tt, 19 to 36 at ss and 41 to 51 at ff over the mismatch samples. The weakest ff sample's top is set by
+its gate drive, not by the room above the cascode sources (design notes, Modulation range at ff). The mismatch
+samples are not the previous column's dice: the DAC's extraction orders its devices differently, and each fixed seed
+draws another die.
 
 The drawn blocks' own configurations judge them alone, extracted. `signoff/output_driver.toml` holds the steered step
-into the VCSEL load with a 4.0 mA tail (3.87, 3.83 and 3.88 mA against 3.8 to 4.1), the gate drive at mod code 52 at
-both temperature ends, and the two loops' step responses:
+into the VCSEL load with a 4.0 mA tail (3.89, 3.85 and 3.89 mA against 3.8 to 4.1), the gate drive at mod code 52 at
+both temperature ends, and the two loops' step responses. Their current into the steering cascodes' replica is the
+design's own, 45 uA and I_dac/64 (126 uA at code 52, 107.5 uA at 4.0 mA):
 
 | Row | Limit | tt (-20, 85 C) | ss (-20, 85 C) | ff (-20, 85 C) | Status |
 |---|---|---|---|---|---|
-| pair_split | ≥ 98% | 97.3, 95.6 | 97.6, 97.0 | 96.1, 90.9 | not met |
-| single_bit_reach | ≥ 90% at ss | | 72.3, 71.9 | | not met |
-| tail_margin | ≥ 50 mV at ss | | 78, 45 | | not met at 85 C |
-| off_switch | ≤ 0.5% at ff, 85 C | (0.03, 0.33) | (0.02, 0.12) | 1.46 at 85 C | not met |
-| keep_alive_margin | ≥ 50 mV at ss | | 83, 17 | | not met at 85 C |
-| keep_alive_change | ≤ 40 uA | 136, 158 | 127, 147 | 152, 174 | not met |
+| pair_split | ≥ 98% | 97.4, 95.6 | 97.7, 97.0 | 96.1, 90.9 | not met |
+| single_bit_reach | ≥ 90% at ss | | 72.5, 72.2 | | not met |
+| tail_margin | ≥ 50 mV at ss | | 78, 44 | | not met at 85 C |
+| off_switch | ≤ 0.5% at ff, 85 C | (0.03, 0.06) | (0.02, 0.03) | 0.25 at 85 C | met |
+| keep_alive_margin | ≥ 50 mV at ss | | 265, 203 | | met |
+| keep_alive_change | ≤ 40 uA | 83, 83 | 82, 83 | 88, 87 | not met |
 | swing_loop_overshoot | ≤ 10% | 0 | 0 | 0 | met |
-| offlevel_loop_overshoot | ≤ 10% | 0.02 | 0.08 | 0.00 | met |
+| offlevel_loop_overshoot | ≤ 10% | 0.01 | 0.07 | 0.00 | met |
 
-The gate bench also prints, at each point, the swing (0.68, 0.66, 0.75, 0.74, 0.59 and 0.54 V in the order above),
-the gate's 10 to 90% edges (96 to 143 ps), the main path's delay from the gate crossing to the out cascode's source
-(21 to 32 ps), the on switch's drop at 5.2 mA (0.08 to 0.11 V) and its gate-drain and gate-well voltages (at most 1.09
-and 1.17 V). `signoff/mod_dac.toml` judges the DAC (output at code 40, step per code, DNL at code 32, and the lv stress while
+The gate bench also prints, at each point, the swing (0.67, 0.66, 0.75, 0.74, 0.59 and 0.54 V in the order above),
+the gate's 10 to 90% edges (94 to 139 ps), the main path's delay from the gate crossing to the out cascode's source
+(22 to 45 ps), the on switch's drop at 5.2 mA (0.08 to 0.16 V) and its gate-drain and gate-well voltages (at most 1.11
+and 1.18 V). `signoff/mod_dac.toml` judges the DAC (output at code 40, step per code, DNL at code 32, and the lv stress while
 codes are written through the kit's sg13g2_buf_2, 1.13, 1.07 and 1.19 V at tt, ss and ff), and the bias
 DAC, which stays a schematic, has `signoff/bias_dac.toml` of kind models. Each drawn block's configuration carries a
 planted layout fault, caught by LVS. The DAC's carries two circuit faults: bit 5 halved in the schematic alone, caught
@@ -102,9 +101,9 @@ at code 32 catches (DNL 4.3 LSB); that slip moves the model's bit-3 weight and i
 DAC's planted circuit fault is caught by its output row.
 
 The gate drive has the structure the plan asks for: a swing loop that holds the settled swing to an rppd drop
-(1.3% over temperature at ss and 3.0% at tt in the gate bench, 9.6% at ff, where the bench's inputs steer only 91%
+(1.2% over temperature at ss and 2.6% at tt in the gate bench, 9.3% at ff, where the bench's inputs steer only 91%
 of the tail when hot), an off level that follows the switch threshold on the tail node, and a keep-alive that does not
-move with temperature. In the channel the eye and jitter rows hold at tt and ff and miss at ss (2.45 mA and 24.7 ps),
+move with temperature. In the channel the eye and jitter rows hold at tt and ff and miss at ss (2.46 mA and 24.5 ps),
 because the front end's edges (115 to 123 ps at ss) leave the gates crossing where both switches are weak. The front
 end also does not switch the pre-driver pair fully when hot, so the settled swing falls 12 to 20% from -20 to 85 C in
 the channel. Six resizings of the front end did not reach its 50 ps edges within the power limit. The trimmed
@@ -135,7 +134,7 @@ patterns, so the time constants are fitted on the running channel. `make prbs15`
 `make linearity` records both DACs' DNL and INL over all 64 codes at each corner on
 transistors in `doc/records/linearity.csv`.
 
-The model matches the eye-centre amplitude within 1.8% at every corner (0.14, 1.72 and 1.17% at tt, ss and ff in the
+The model matches the eye-centre amplitude within 1.7% at every corner (0.39, 0.73 and 1.66% at tt, ss and ff in the
 run of Results) and the mean within 1.7%. Its eye is more
 open and its jitter smaller than the transistors' (table above), and its compliance is a static knee, while most of
 the flatness loss at ss is dynamic, so eye height, jitter and flatness are to be taken from the transistors.
@@ -152,8 +151,8 @@ modulation DAC (a spare unit of its output mirror, I_dac/32, through a 2:1 hv NM
 on cascode's density at every code. The switch drains then sit 0.38, 0.45 and 0.54 V under vddh at mod codes 25, 40
 and 63 (tt, 27 C, DC on the extracted DAC), and the room for the DAC mirror and the on switch grows with the code that
 a corner's trim needs. At ss and 85 C the hv PMOS needs about 0.5 V across it, so with vddh at 3.15 V the out
-cascode leaves saturation as out nears 2.3 V (see the flatness row), and the keep-alive keeps only about 20 mV over
-its saturation voltage at code 52.
+cascode leaves saturation as out nears 2.3 V (see the flatness row). At code 52 the keep-alive keeps 203 mV over
+its saturation voltage at ss and 85 C (the output driver's gate bench).
 
 The pre-driver is an lv NMOS pair (240 um, 20 mA) under hv NMOS cascodes, with 34 ohm rppd loads hanging from
 load_top. Two loops bias it:
@@ -184,11 +183,11 @@ driver and modulation DAC (the other blocks schematic), trimmed at 27 C:
 |---|---|---|---|---|---|---|
 | 500 | the sweep's resizing and run, by hand for this value | 0 | 2.26 at -20 C, 1.22 at 85 C | 20.4, 34.8 | 46 | -8.0, (not finished), -21.0 |
 | 650 | the same, by hand | 0 | 2.62 | 20.7 | 39 | +4.2, -4.0, -12.6 |
-| 800 | `signoff run signoff/laser_driver.toml` (Results) | 0 | 2.99 | 19.2 | 38 | +11.4, +3.3, -5.8 |
+| 800 | `signoff run signoff/laser_driver.toml` (Results) | 0 | 2.97 | 19.4 | 37 | +12.2, +3.5, -7.4 |
 
 The 500 and 650 fF rows were judged on the first trim pattern and PRBS7 period after the start, before the benches
 judged the running channel, so they do not compare with the 800 fF row. In every row the eye-centre amplitude over
-the settled one falls by 13 to 21% from -20 to 85 C at tt, because the front end does not switch the pre-driver pair
+the settled one falls by 13 to 20% from -20 to 85 C at tt, because the front end does not switch the pre-driver pair
 fully when hot (its settled gate swing falls 14% in the channel), so no value keeps the ratio within 5% at both ends
 and the choice of 0.35 pF made for held gates does not apply. Runs on the schematic at codes 40 and 25 had favoured
 0.7 to 0.8 pF (design notes, Gate drive), and 0.8 pF is used until the sweep has run on the extracted layout.
