@@ -301,9 +301,10 @@ schematics), `make pictures` redraws the layout pictures, `make blocks` runs eac
 block's own bench in `benches/blocks/` at tt, and `make datasheet` redraws the datasheet's plots and table from the
 last sign-off run. `make prbs15` and `make linearity` make the long records, outside CI.
 
-A whole CI run (`.ci/run` in a fresh clone, empty HOME) took 2559 s of wall time on eight cores on commit d0f9d64,
-against an aim of 30 minutes. The channel configuration's rows take about 32 minutes of it (1907 s) and the output
-driver's about 7 (420 s), most of that the gate bench at six points and the loops' 1 us steps on the extracted block.
+A whole CI run (`.ci/run` in a fresh clone, empty HOME) took 5316 s of wall time on eight cores on commit b364028,
+against an aim of 30 minutes. The aim is missed. The channel configuration's rows take about 80 minutes of it (4828 s):
+the trim bench's 36 trims, the channel, flatness, range and model benches, each judged after more than 40 ns of data;
+how that time splits between the benches was not measured. The output driver's rows take about 3 minutes (182 s).
 
 ## Repository
 
