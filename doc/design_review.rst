@@ -456,7 +456,7 @@ are on the pending list or not yet built.
        rising with temperature made the settled drift 4.7%.
      - The keep-alive is a mirror of ib_keep at 1.9 mA, constant over temperature. Its change between states stays at
        82 to 88 uA at code 52, because it has no cascode (PV2).
-     - Output driver rows ``keep_alive_margin`` and ``keep_alive_change``, on the pending list.
+     - Output driver rows ``keep_alive_margin`` (met) and ``keep_alive_change`` (on the pending list).
    * - GD4
      - high
      - At ff and 85 C the off switch carried 150 uA (3%) with the off level 0.45 V under vddh, and the tail was still
@@ -512,7 +512,7 @@ are on the pending list or not yet built.
      - high
      - A 2.5 mA keep-alive in the 0.31 V above the cascode source changes 0.17 to 0.24 mA between states.
      - The replica current follows the code, which leaves it 203 mV over its saturation voltage at ss, 85 C and
-       code 52; its change is not met (GD3).
+       code 52 (gate bench, extracted); its change is not met (GD3).
      - Output driver rows ``keep_alive_margin`` and ``keep_alive_change``.
    * - PV5
      - high
