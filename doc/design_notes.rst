@@ -1097,8 +1097,12 @@ current came to follow the code, so they judged a bias the design no longer make
 reference and the DAC's room leg give, 45 uA and I_dac/64: 126 uA at code 52 in the gate bench and 107.5 uA at
 4.0 mA in the step and loop benches. R7 then drops 0.10 V more at code 52, and at ff and 85 C the switch tail sits
 0.12 V lower (3.16 against 3.28 V), while the off gate moves 0.03 V, so the off gate stands 0.18 V under the tail
-instead of 0.26 V and the off switch carries 0.25% of the tail (1.46% before). Why the off level follows only a
-quarter of the tail's fall here was not traced, and the gate bench judges code 52 alone: at lower codes the replica
+instead of 0.26 V and the off switch carries 0.25% of the tail (1.46% before). The off level follows only a quarter
+of the tail's fall because the off-level regulator is at the end of its range there: its switch replica (zref) sits
+89 mV under the tail in both runs, but load_top stays 114 mV (before) and 25 mV (now) under zref, with the pass
+device's gate at 1.99 and 2.01 V, the floor that the amplifier's NMOS input pair leaves it (DC at 1.05 ns in the gate
+bench, extracted). ``off_switch`` is therefore met because the tail came down, not because the regulator holds the
+off level; the regulator's range at ff and 85 C stands on the pending list. The gate bench judges code 52 alone: at lower codes the replica
 now carries less than 100 uA, and the keep-alive's room there was not run. The keep-alive keeps 203 mV over its
 saturation voltage at ss, 85 C (17 mV before) and changes by 82 to 88 uA between the states (127 to 174 uA before);
 the pre-driver's tail keeps 44 mV at ss and 85 C (45 mV before), the step reads 3.89, 3.85 and 3.89 mA (3.87, 3.83

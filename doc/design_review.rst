@@ -463,7 +463,8 @@ are on the pending list or not yet built.
        settling after five bits.
      - The off level is load_top, regulated onto a switch replica on the tail node, so it follows the tail and the
        threshold. The tail keeps its 3 pF, because 0.5 pF let it move 130 mV with the data.
-     - Output driver row ``off_switch`` (ff, 85 C); the gate bench's ``settle_pct``; channel figures
+     - Output driver row ``off_switch`` (ff, 85 C), met with the regulator at the floor of its range there
+       (``offlevel_range`` on the pending list); the gate bench's ``settle_pct``; channel figures
        ``settled_cold_ma``, ``settled_hot_ma``, ``settled_change_pct``.
    * - SC1
      - high
