@@ -31,7 +31,7 @@ rb5 b5 bias5 1k
 * bias cascode source
 vcascode iout 0 {vddh-0.45}
 
-xdut bias0 bias1 bias2 bias3 bias4 bias5 nbias iout vcasn vddh 0 bias_dac
+xdut bias0 bias1 bias2 bias3 bias4 bias5 nbias iout vcb vcasn vddh 0 bias_dac
 
 .control
 set num_threads=1

@@ -11,6 +11,10 @@ inbias vdd nbias pwl(0 100u 200n 100u 201n 110u)
 xmnbias nbias nbias 0 0 sg13_lv_nmos w=10u l=0.5u ng=2
 iitail vddh itail 4.0m
 iibias vddh ibias 2.5m
+* the bias DAC's gate replica for the bias cascode: 50 uA and I_bias/64 through 4.8 kohm and a 1/64 diode
+xrvcb vddh vcb_top 0 rppd w=2e-6 l=37.2e-6 b=0
+xmvcb vcb vcb vcb_top vcb_top sg13_hv_pmos w=1.56u l=0.4u ng=1
+ivcb vcb 0 89u
 ivcn ib_vcn 0 100u
 * steering cascode bias (45 uA from the reference and 62.5 uA from the DAC's room leg at 4.0 mA) with a 10% step at
 * 600 ns, which moves the switch tail and so the off-level reference
@@ -21,7 +25,7 @@ ikeep ib_keep 0 100u
 vdp dp 0 {vdd-0.04}
 vdn dn 0 {vdd-0.64}
 
-xdrv dp dn out itail ibias nbias ib_vcn ib_vcp ib_keep vddh vdd 0 output_driver
+xdrv dp dn out itail ibias vcb nbias ib_vcn ib_vcp ib_keep vddh vdd 0 output_driver
 xvcsel out 0 vcsel vf_offset=0
 
 .control

@@ -599,7 +599,7 @@ keep_x = min(edge[0] for edge in keep_edges)
 well(keep_x - 0.6, keep_y - 2.4, -keep_x + 0.6, keep_y + 9.0 + KEEP[2] + 0.4)
 label(2, 'ib_keep', VDDH_LANE[0], keep_y + KEEP[2] + 0.22, VDDH_LANE[1], keep_y + KEEP[2] + 1.2)
 
-# steering cascodes M12/M13 mirrored, a dummy finger at each end, M18 beside M12
+# steering cascodes M12/M13 mirrored, a dummy finger at each end, M18 beside M12 with its own gate
 cascode_y = keep_y + 19.5
 cascode_fingers = round(CASCODE[0] / CASCODE[2]) + 2
 cascode_width = width_of(CASCODE, cascode_fingers)
@@ -641,9 +641,13 @@ for x, source, drain in ((-1.82 - cascode_width, 'src_out', 'out'), (1.82, 'src_
 source_band = [cascode_y + y for y in CASCODE_BANDS[0]]
 drain_band = [cascode_y + y for y in CASCODE_BANDS[1]]
 box(METAL[2], bias_x + 0.5, drain_band[0], -1.32 - cascode_width, drain_band[1])
-box(METAL[2], bias_x, cascode_y + CASCODE[2] + 0.22, STACK_LANE[1] + 2.5, cascode_y + CASCODE[2] + 1.0)
+box(METAL[2], -1.82 - cascode_width, cascode_y + CASCODE[2] + 0.22, STACK_LANE[1] + 2.5, cascode_y + CASCODE[2] + 1.0)
 box(METAL[2], PORT_X, source_band[0], bias_x + 0.5, source_band[1])
 label(2, 'ibias', PORT_X, source_band[0], PORT_X + 1.0, source_band[1])
+
+# M18's gate on its own pin, from the bias DAC's replica
+box(METAL[2], PORT_X, cascode_y + CASCODE[2] + 0.22, bias_x + bias_width, cascode_y + CASCODE[2] + 1.0)
+label(2, 'vcb', PORT_X, cascode_y + CASCODE[2] + 0.22, PORT_X + 1.0, cascode_y + CASCODE[2] + 1.0)
 label(2, 'ib_vcp', VDDH_LANE[0], cascode_y + CASCODE[2] + 0.22, VDDH_LANE[1], cascode_y + CASCODE[2] + 1.0)
 
 # source straps from the switches through the keep-alive to the cascodes

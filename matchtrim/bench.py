@@ -33,6 +33,8 @@ PRBS7_STOP = PRBS7_START + len(PRBS7_BITS) * PERIOD + LATEST + 50e-12
 MOD_TARGET, BIAS_TARGET = 4.0e-3, 6.0e-3
 MOD_NOMINAL, BIAS_NOMINAL = 40, 25
 MOD_TOP = 63
+# a low bias code under a high mod code leaves the bias node to the bias cascode alone
+LOW_BIAS_CODES = ((40, 0), (63, 0), (63, 1))
 VF_NOMINAL = 1.85
 NOMINAL = {"vdd": 1.2, "vddh": 3.3, "temp": 27.0}
 
@@ -323,6 +325,20 @@ def range_top(root, folder):
     _print("dac_mirror_vsd_min_v", NOMINAL["vddh"] - tail.max())
 
 
+def low_bias(root, folder):
+    """lv stress with PRBS7 running at low bias codes under high mod codes, the worst of the code pairs."""
+    bench = Channel(root, folder, stress=True)
+    temp, vdd, vddh = conditions()
+    worst = []
+    for mod, bias in LOW_BIAS_CODES:
+        bench.run(mod, bias, temp, vdd, vddh, stop=PRBS7_STOP)
+        volts, device, pair = netlist.stress(bench.devices, bench.session.vector)
+        print(f"worst lv pair at mod {mod}, bias {bias}: {device} {pair}")
+        _print(f"lv_stress_mod{mod}_bias{bias}_v", volts)
+        worst.append(volts)
+    _print("lv_stress_v", max(worst))
+
+
 def flatness(root, folder):
     bench = Channel(root, folder)
     mod, bias = bench.trim()
@@ -359,7 +375,7 @@ def dac_writes(root, folder):
 
 
 def main(argv):
-    benches = {"channel": channel, "trim": trimmed, "flatness": flatness, "range": range_top,
+    benches = {"channel": channel, "trim": trimmed, "flatness": flatness, "range": range_top, "low_bias": low_bias,
                "supply_order": supply_order, "dac_writes": dac_writes}
     if len(argv) != 2 or argv[1] not in benches:
         raise SystemExit(f"usage: python3 -m matchtrim.bench {{{','.join(benches)}}}")

@@ -104,7 +104,7 @@ def dac_currents(corner, tail, bias_node):
              "xrvcp vddh vcp_top 0 rppd w=2e-6 l=31.1e-6 m=1 b=0",
              "xmvcp ib_vcp ib_vcp vcp_top vcp_top sg13_hv_pmos w=4.5u l=0.4u ng=1 m=1",
              "xmod mod0 mod1 mod2 mod3 mod4 mod5 nbias tail vcasn ib_vcp vddh 0 mod_dac",
-             "xbias bias0 bias1 bias2 bias3 bias4 bias5 nbias bias_node vcasn vddh 0 bias_dac",
+             "xbias bias0 bias1 bias2 bias3 bias4 bias5 nbias bias_node vcb vcasn vddh 0 bias_dac",
              f"vtail tail 0 {tail}", f"vbias bias_node 0 {bias_node}", ".control", "set num_threads=1"]
     for state in ["none", *range(6)]:
         for group in ("mod", "bias"):

@@ -108,3 +108,50 @@ def test_dac_writes_without_a_terminal_fails(writes_run):
 def test_dac_writes_without_its_raw_file_fails(writes_run):
     with pytest.raises(FileNotFoundError):
         bench.dac_writes(writes_run, writes_run)
+
+
+class FakeChannel:
+    """One lv device whose drain sits at a level set by the codes of the last run."""
+
+    levels = {}
+
+    def __init__(self, root, folder, stress=False):
+        assert stress
+        self.devices = [("xdut.xbias.xm21", {"s": "vddh", "d": "bias_node", "g": "pgate", "b": "vddh"})]
+        self.session = self
+        self.codes = None
+
+    def run(self, mod, bias, temp, vdd, vddh, vf_offset=0.0, stop=None):
+        assert stop == bench.PRBS7_STOP
+        self.codes = (mod, bias)
+
+    def vector(self, node):
+        drop = self.levels[self.codes]
+        return {"vddh": np.array([3.3, 3.3]), "bias_node": np.array([3.3 - drop, 3.3 - drop / 2]),
+                "pgate": np.array([2.9, 2.9])}[node]
+
+
+@pytest.fixture
+def low_bias_run(monkeypatch, tmp_path):
+    monkeypatch.setattr(bench, "Channel", FakeChannel)
+    for name, value in {"temp": "27", "vdd": "1.2", "vddh": "3.3"}.items():
+        monkeypatch.setenv(f"SIGNOFF_{name.upper()}", value)
+    return tmp_path
+
+
+@pytest.mark.parametrize("codes", [((40, 0), (63, 0), (63, 1)), ((63, 1), (63, 0), (40, 0))])
+def test_low_bias_takes_the_worst_code_pair(low_bias_run, monkeypatch, capsys, codes):
+    FakeChannel.levels = {(40, 0): 1.21, (63, 0): 1.45, (63, 1): 1.32}
+    monkeypatch.setattr(bench, "LOW_BIAS_CODES", codes)
+    bench.low_bias(low_bias_run, low_bias_run)
+    printed = capsys.readouterr().out
+    assert "lv_stress_mod63_bias0_v = 1.45" in printed
+    assert "lv_stress_mod40_bias0_v = 1.21" in printed
+    assert printed.strip().endswith("lv_stress_v = 1.45")
+
+
+def test_low_bias_without_a_saved_terminal_fails(low_bias_run, monkeypatch):
+    FakeChannel.levels = {(40, 0): 1.21, (63, 0): 1.45, (63, 1): 1.32}
+    monkeypatch.setattr(FakeChannel, "vector", lambda self, node: {"vddh": np.array([3.3, 3.3])}[node])
+    with pytest.raises(KeyError):
+        bench.low_bias(low_bias_run, low_bias_run)

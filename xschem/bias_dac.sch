@@ -12,6 +12,7 @@ C {ipin.sym} -400 -320 0 0 {name=p5 lab=bias4}
 C {ipin.sym} -400 -300 0 0 {name=p6 lab=bias5}
 C {ipin.sym} -400 -280 0 0 {name=p7 lab=nbias}
 C {opin.sym} -400 -260 0 0 {name=p8 lab=iout}
+C {opin.sym} -400 -250 0 0 {name=p12 lab=vcb}
 C {ipin.sym} -400 -240 0 0 {name=p9 lab=vcasn}
 C {iopin.sym} -400 -220 0 0 {name=p10 lab=vddh}
 C {iopin.sym} -400 -200 0 0 {name=p11 lab=vss}
@@ -176,3 +177,55 @@ C {lab_pin.sym} 1120 -440 0 1 {name=lu25 sig_type=std_logic lab=nunit}
 C {lab_pin.sym} 1120 -470 0 1 {name=lu26 sig_type=std_logic lab=vss}
 T {replica of M10 at its code-40 density: ncas sits one hv gate-source
 above nunit, so the units' drains sit near the unit diode's} 1190 -480 0 0 0.2 0.2 {}
+T {bias cascode gate: a replica of the bias path} 1700 -700 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -560 0 0 {name=M22 l=1u w=100u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1720 -590 0 1 {name=lrM22t sig_type=std_logic lab=vddh}
+C {lab_pin.sym} 1680 -560 0 0 {name=lrM22g sig_type=std_logic lab=pgate}
+C {lab_pin.sym} 1720 -530 0 1 {name=lrM22s sig_type=std_logic lab=copy_top}
+C {lab_pin.sym} 1720 -560 0 1 {name=lrM22b sig_type=std_logic lab=vddh}
+T {a spare mirror unit, I_bias/32} 1790 -570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1700 -440 0 0 {name=M23 l=0.4u w=3.12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1720 -470 0 1 {name=lrM23t sig_type=std_logic lab=copy_top}
+C {lab_pin.sym} 1680 -440 0 0 {name=lrM23g sig_type=std_logic lab=vcb}
+C {lab_pin.sym} 1720 -410 0 1 {name=lrM23s sig_type=std_logic lab=copy_mid}
+C {lab_pin.sym} 1720 -440 0 1 {name=lrM23b sig_type=std_logic lab=copy_top}
+T {the bias cascode at 1/32, so the spare unit sits as deep as M21} 1790 -450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1700 -320 0 0 {name=M24 l=1u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1720 -350 0 1 {name=lrM24t sig_type=std_logic lab=copy_mid}
+C {lab_pin.sym} 1680 -320 0 0 {name=lrM24g sig_type=std_logic lab=copy_mid}
+C {lab_pin.sym} 1720 -290 0 1 {name=lrM24s sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1720 -320 0 1 {name=lrM24b sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 -320 0 0 {name=M25 l=1u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 -350 0 1 {name=lrM25t sig_type=std_logic lab=vcb}
+C {lab_pin.sym} 1980 -320 0 0 {name=lrM25g sig_type=std_logic lab=copy_mid}
+C {lab_pin.sym} 2020 -290 0 1 {name=lrM25s sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2020 -320 0 1 {name=lrM25b sig_type=std_logic lab=vss}
+T {2:1, I_bias/64 through the gate diode} 1790 -250 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2300 -590 0 0 {name=R30 w=2e-6 l=37.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2300 -620 0 1 {name=lrR30t sig_type=std_logic lab=vddh}
+C {lab_pin.sym} 2300 -560 0 1 {name=lrR30s sig_type=std_logic lab=vcb_top}
+T {4.8 kohm: 50 uA and I_bias/64 put the bias node
+0.45 V under vddh at code 25, 0.6 V at code 63} 2370 -600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2300 -440 0 0 {name=M26 l=0.4u w=1.56u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2320 -470 0 1 {name=lrM26t sig_type=std_logic lab=vcb_top}
+C {lab_pin.sym} 2280 -440 0 0 {name=lrM26g sig_type=std_logic lab=vcb}
+C {lab_pin.sym} 2320 -410 0 1 {name=lrM26s sig_type=std_logic lab=vcb}
+C {lab_pin.sym} 2320 -440 0 1 {name=lrM26b sig_type=std_logic lab=vcb_top}
+T {the bias cascode at 1/64 and the same density, so vcb follows
+the cascode's gate-source voltage down as the code rises} 2370 -450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2600 -440 0 0 {name=M27 l=0.45u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2620 -470 0 1 {name=lrM27t sig_type=std_logic lab=vcb_top}
+C {lab_pin.sym} 2580 -440 0 0 {name=lrM27g sig_type=std_logic lab=vcasn}
+C {lab_pin.sym} 2620 -410 0 1 {name=lrM27s sig_type=std_logic lab=fixed_low}
+C {lab_pin.sym} 2620 -440 0 1 {name=lrM27b sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 -320 0 0 {name=M28 l=0.5u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2620 -350 0 1 {name=lrM28t sig_type=std_logic lab=fixed_low}
+C {lab_pin.sym} 2580 -320 0 0 {name=lrM28g sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 2620 -290 0 1 {name=lrM28s sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2620 -320 0 1 {name=lrM28b sig_type=std_logic lab=vss}
+T {50 uA past the diode, so the drop at code 0 is fixed and small} 2690 -330 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2900 -560 0 0 {name=C2 model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2900 -590 0 1 {name=lrC2t sig_type=std_logic lab=vddh}
+C {lab_pin.sym} 2900 -530 0 1 {name=lrC2s sig_type=std_logic lab=vcb}
+T {1.4 pF to vddh: holds vcb against the cascode's Cgd,
+and with no bias vcb stays at vddh} 2960 -570 0 0 0.2 0.2 {}

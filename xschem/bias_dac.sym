@@ -34,12 +34,15 @@ T {nbias} -75 44 0 0 0.2 0.2 {}
 B 5 97.5 -72.5 102.5 -67.5 {name=iout dir=out}
 L 7 80 -70 100 -70 {}
 T {iout} 75 -76 0 1 0.2 0.2 {}
-B 5 97.5 -52.5 102.5 -47.5 {name=vcasn dir=in}
+B 5 97.5 -52.5 102.5 -47.5 {name=vcb dir=out}
 L 7 80 -50 100 -50 {}
-T {vcasn} 75 -56 0 1 0.2 0.2 {}
-B 5 97.5 -32.5 102.5 -27.5 {name=vddh dir=inout}
+T {vcb} 75 -56 0 1 0.2 0.2 {}
+B 5 97.5 -32.5 102.5 -27.5 {name=vcasn dir=in}
 L 7 80 -30 100 -30 {}
-T {vddh} 75 -36 0 1 0.2 0.2 {}
+T {vcasn} 75 -36 0 1 0.2 0.2 {}
+B 5 97.5 -12.5 102.5 -7.5 {name=vddh dir=inout}
+L 7 80 -10 100 -10 {}
+T {vddh} 75 -16 0 1 0.2 0.2 {}
 B 5 -102.5 67.5 -97.5 72.5 {name=vss dir=inout}
 L 7 -80 70 -100 70 {}
 T {vss} -75 64 0 0 0.2 0.2 {}

@@ -9,6 +9,7 @@ C {ipin.sym} -400 -380 0 0 {name=p2 lab=dn}
 C {opin.sym} -400 -360 0 0 {name=p3 lab=out}
 C {iopin.sym} -400 -340 0 0 {name=p4 lab=itail}
 C {iopin.sym} -400 -320 0 0 {name=p5 lab=ibias}
+C {ipin.sym} -400 -310 0 0 {name=p13 lab=vcb}
 C {ipin.sym} -400 -300 0 0 {name=p6 lab=nbias}
 C {iopin.sym} -400 -280 0 0 {name=p7 lab=ib_vcn}
 C {iopin.sym} -400 -260 0 0 {name=p8 lab=ib_vcp}
@@ -119,10 +120,10 @@ T {40 ohm, low and fast like out} 1040 -15 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 680 -200 0 0 {name=M18 l=0.4u w=100u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 700 -230 0 1 {name=l78 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 700 -170 0 1 {name=l79 sig_type=std_logic lab=out}
-C {lab_pin.sym} 660 -200 0 0 {name=l80 sig_type=std_logic lab=ib_vcp}
+C {lab_pin.sym} 660 -200 0 0 {name=l80 sig_type=std_logic lab=vcb}
 C {lab_pin.sym} 700 -200 0 1 {name=l81 sig_type=std_logic lab=ibias}
-T {bias on its own cascode,
-so the bias mirror never sees the data} 620 -155 0 0 0.2 0.2 {}
+T {bias on its own cascode, so the bias mirror never sees the data;
+its gate comes from the bias DAC's replica and follows the bias code} 620 -155 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1300 -360 0 0 {name=C2 model=cap_cmim w=23.1e-6 l=23.1e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1300 -390 0 1 {name=l82 sig_type=std_logic lab=gate_dummy}
 C {lab_pin.sym} 1300 -330 0 1 {name=l83 sig_type=std_logic lab=out}

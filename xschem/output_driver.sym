@@ -25,6 +25,9 @@ T {itail} 95 -66 0 1 0.2 0.2 {}
 B 5 117.5 -42.5 122.5 -37.5 {name=ibias dir=inout}
 L 7 100 -40 120 -40 {}
 T {ibias} 95 -46 0 1 0.2 0.2 {}
+B 5 117.5 -22.5 122.5 -17.5 {name=vcb dir=in}
+L 7 100 -20 120 -20 {}
+T {vcb} 95 -26 0 1 0.2 0.2 {}
 B 5 -122.5 -2.5 -117.5 2.5 {name=nbias dir=in}
 L 7 -120 0 -100 0 {}
 T {nbias} -95 -6 0 0 0.2 0.2 {}

@@ -38,7 +38,7 @@ vkeep ib_keep 0 {vddh-0.7}
 vtail iout 0 {vddh-0.4}
 
 xref iref nbias ib_vcn ib_vcp ib_keep vcasn vdd vddh 0 reference
-xdac bias0 bias1 bias2 bias3 bias4 bias5 nbias iout vcasn vddh 0 bias_dac
+xdac bias0 bias1 bias2 bias3 bias4 bias5 nbias iout vcb vcasn vddh 0 bias_dac
 
 .control
 set num_threads=1

@@ -60,10 +60,14 @@ xwire_outn outn 0 cparasitic c=25f
 * next stage: the output driver with its dac and bias currents
 iitail vddh_dac itail 4.0m
 iibias vddh_dac ibias 4.05m
+* the bias DAC's gate replica for the bias cascode: 50 uA and I_bias/64 through 4.8 kohm and a 1/64 diode
+xrvcb vddh vcb_top 0 rppd w=2e-6 l=37.2e-6 b=0
+xmvcb vcb vcb vcb_top vcb_top sg13_hv_pmos w=1.56u l=0.4u ng=1
+ivcb vcb 0 113u
 ivcn ib_vcn 0 100u
 ivcp ib_vcp 0 100u
 ikeep ib_keep 0 100u
-xdrv outp outn out itail ibias nbias ib_vcn ib_vcp ib_keep vddh vdd 0 output_driver
+xdrv outp outn out itail ibias vcb nbias ib_vcn ib_vcp ib_keep vddh vdd 0 output_driver
 xvcsel out 0 vcsel
 
 .options method=gear reltol=1e-4

@@ -17,6 +17,10 @@ inbias vdd nbias 100u
 xmnbias nbias nbias 0 0 sg13_lv_nmos w=10u l=0.5u ng=2
 iitail vddh_dac itail 4.0m
 iibias vddh_dac ibias 2.5m
+* the bias DAC's gate replica for the bias cascode: 50 uA and I_bias/64 through 4.8 kohm and a 1/64 diode
+xrvcb vddh vcb_top 0 rppd w=2e-6 l=37.2e-6 b=0
+xmvcb vcb vcb vcb_top vcb_top sg13_hv_pmos w=1.56u l=0.4u ng=1
+ivcb vcb 0 89u
 ivcn ib_vcn 0 100u
 ivcp ib_vcp 0 100u
 ikeep ib_keep 0 100u
@@ -36,7 +40,7 @@ vdatn sn cm pwl(
 rdp sp dp 50
 rdn sn dn 50
 
-xdrv dp dn out itail ibias nbias ib_vcn ib_vcp ib_keep vddh vdd 0 output_driver
+xdrv dp dn out itail ibias vcb nbias ib_vcn ib_vcp ib_keep vddh vdd 0 output_driver
 xvcsel out 0 vcsel vf_offset={vf_offset}
 
 .control
