@@ -46,7 +46,7 @@ Block diagram
    * - output_driver
      - vddh, vdd
      - pre-driver with a swing loop and an off-level regulator, lv PMOS switches, hv steering cascodes with lv PMOS
-       keep-alives, bias cascode, 0.8 pF feed-forward, cascode bias
+       keep-alives, bias cascode with its gate on vcb, 0.8 pF feed-forward, cascode bias
      - 20 mA pre-driver, 1.9 mA a keep-alive
    * - mod_dac
      - vdd, vddh
@@ -55,7 +55,7 @@ Block diagram
      - 4 mA out at code 40
    * - bias_dac
      - vdd, vddh
-     - as mod_dac
+     - as mod_dac, and a replica of the bias path that sets the bias cascode's gate vcb from the bias code
      - 2.5 mA out at code 25
    * - reference
      - vdd, vddh
@@ -230,26 +230,25 @@ The codes found in the sign-off run (output driver and modulation DAC extracted,
      - Mismatch samples, bias
    * - tt
      - 37, 20
-     - 33 to 42
-     - 20 and 21
+     - 39 and 40
+     - 20
    * - ss
      - 29, 25
-     - 19 to 36
-     - 25 to 33
+     - 28 to 33
+     - 23 to 26
    * - ff
      - 43, 16
-     - 41 to 51
-     - 15 to 17
+     - 46 and 47
+     - 16 and 17
 
-Mismatch sample 1 at ss trims to mod code 19, below the 28 to 52 that keeps a margin for the VCSEL's spread; that
-die carries the most at the nominal codes (4.67 mA at codes 40 and 25, -20 C and 3.15 V, against 4.04 mA for
-sample 3). The row ``mod_code_range`` judges the channel run alone.
+Every trim of the sign-off run lands inside the 28 to 52 that keeps a margin for the VCSEL's spread. The row
+``mod_code_range`` judges the channel run alone.
 
 Electrical characteristics
 ==========================
 
-The table comes from signoff run signoff/laser_driver.toml in the CI run of the commit "Benches and figures on the
-code-following replica", which every figure in this document names as "the sign-off run". The channel runs PRBS7 at 10 Gb/s from 200 mVppd at the
+The table comes from signoff run signoff/laser_driver.toml on the commit "Bias cascode gate from a replica of the
+bias path", run in the working tree before the CI run of the same sources, which every figure in this document names as "the sign-off run". The channel runs PRBS7 at 10 Gb/s from 200 mVppd at the
 pins with the codes trimmed at 27 C for the corner, then measures at the corner. Every eye is judged on the running
 channel, the trim pattern on its 14th repetition and the PRBS7 on its second period after 15 repetitions of the trim
 pattern. The trim rows run both temperature
@@ -273,8 +272,8 @@ Eye
    period from its ninth bit. Signoff run signoff/laser_driver.toml, channel bench, output driver and modulation DAC extracted, the other
    blocks schematic.
 
-The eye is open to 2.8 mA at tt and ff (2.97 and 2.90 mA, with 19.4 and 17.0 ps of data-dependent jitter). At ss it
-is 2.46 mA with 24.5 ps, because the front end's slow edges leave the gates crossing where both switches are weak.
+The eye is open to 2.8 mA at tt and ff (2.96 and 2.90 mA, with 19.5 and 17.2 ps of data-dependent jitter). At ss it
+is 2.45 mA with 24.6 ps, because the front end's slow edges leave the gates crossing where both switches are weak.
 
 Modulation and bias
 -------------------
@@ -292,9 +291,9 @@ Modulation and bias
    and mismatch sample that trims, with the ±5% band shaded. Signoff run signoff/laser_driver.toml, trim bench, output driver
    and modulation DAC extracted, the other blocks schematic.
 
-Every trim ends in range: at mod code 63 and 27 C the trim pattern reaches 4.82 to 5.26 mA at tt, 5.06 to 5.38 mA at
-ss and 4.32 to 5.10 mA at ff over the three mismatch samples (row ``mod_range_top``, at least 4.0 mA). Over the 36
-trim runs the bias after trim holds 5.72 to 6.20 mA, and the modulation after trim spans 2.94 to 4.38 mA. The
+Every trim ends in range: at mod code 63 and 27 C the trim pattern reaches 5.06 to 5.09 mA at tt, 5.24 to 5.30 mA at
+ss and 4.61 to 4.81 mA at ff over the three mismatch samples (row ``mod_range_top``, at least 4.0 mA). Over the 36
+trim runs the bias after trim holds 5.72 to 6.21 mA, and the modulation after trim spans 3.04 to 4.31 mA. The
 modulation moves with temperature, because the front end does not switch the pre-driver fully when hot and the
 settled amplitude drifts, and it falls most at 85 C, 3.15 V and Vf 2.3 V, where the out cascode leaves saturation.
 
@@ -308,7 +307,7 @@ Forward voltage
    extracted, the other blocks schematic.
 
 The amplitude falls as the forward voltage rises, because the 250 um out cascode nears the edge of saturation at ss.
-Over 1.6 to 2.3 V it moves 7.5 to 9.6%. At DC the out current in the one state falls only 1.5% over the same range
+Over 1.6 to 2.3 V it moves 9.2 to 11.6%. At DC the out current in the one state falls only 1.5% over the same range
 at ss and 85 C (compliance sweep of the model bench in the sign-off run), so most of the loss is the main path slowing
 near the knee rather than lost current.
 
@@ -334,15 +333,15 @@ blocks schematic).
    * - vdd domain
      - 17.4
    * - vddh, current through out
-     - 20.0
+     - 19.9
    * - vddh, the rest (pre-driver and its loops, DACs, reference side, keep-alives, dummy load)
-     - 85.8
+     - 86.3
    * - total
-     - 123.2
+     - 123.7
 
 The out share is vddh times the mean junction current over the PRBS7 run. The VCSEL with its series resistance
 dissipates about half of it, and the output stage's cascodes the rest. The row is judged at tt alone. In the sign-off
-run the channel draws 112.9 mW at ss and 133.1 mW at ff.
+run the channel draws 113.6 mW at ss and 133.4 mW at ff.
 
 Layout
 ======
@@ -381,6 +380,9 @@ The IP contains no logic, so there is no logic testbench and no digital flow. Th
 loops, the swing loop and the off-level regulator, whose step responses are rows of the output driver's configuration.
 The modulation DAC's room leg, which adds I_dac/64 to the steering cascodes' replica, depends on the cascode gate only
 through its own output conductance (a loop gain under 0.01, DC on the extracted DAC), so it is not a feedback loop.
+The same holds for the bias DAC's replica, which sets the bias cascode's gate vcb: 1 uA into vcb moves the replica's
+sink by 7 to 32 nA at bias codes 25 and 63 (a loop gain under 0.04, tt, ss and ff, DC on the schematic), except at
+ss and code 63, where the sink's own drain conductance at vcb = 0.44 V takes 0.27 uA more and opposes the change.
 No block biases itself, because every bias comes from the current into iref.
 
 Behavioural model
@@ -434,31 +436,31 @@ are judged on the same PRBS7 period.
      - ss
      - ff
    * - eye-centre amplitude, model (mA)
-     - 4.11
+     - 4.12
      - 3.92
-     - 3.99
+     - 4.00
    * - eye-centre amplitude, transistors (mA)
      - 4.13
      - 3.89
      - 4.06
    * - ``model_agreement``, amplitude error (%), limit 5
-     - 0.39
-     - 0.73
-     - 1.66
+     - 0.34
+     - 0.76
+     - 1.61
    * - mean, model against transistors (mA)
      - 6.78 / 6.67
      - 6.69 / 6.60
      - 6.87 / 6.78
    * - eye height, model against transistors (mA)
-     - 3.58 / 3.05
-     - 3.03 / 2.36
-     - 3.59 / 3.10
+     - 3.58 / 3.04
+     - 3.03 / 2.35
+     - 3.59 / 3.09
    * - DDJ, model against transistors (ps)
-     - 5.5 / 18.8
-     - 7.5 / 22.1
-     - 2.0 / 13.8
+     - 5.5 / 18.9
+     - 7.5 / 22.4
+     - 2.0 / 13.9
 
-The model meets its row at every corner (1.7% at ff the largest), and its mean is within 1.7%. Its eye is more open and its jitter smaller than
+The model meets its row at every corner (1.6% at ff the largest), and its mean is within 1.7%. Its eye is more open and its jitter smaller than
 the transistors', and its compliance knee is static while most of the flatness loss at ss is dynamic, so eye height,
 jitter and flatness are to be taken from the transistors. On the whole PRBS15 the model, fitted the same way at each
 corner, gives an eye height of 3.52, 2.90 and 3.40 mA, 4.2, 5.4 and 2.2 ps of jitter and an amplitude of 3.97, 3.70
@@ -487,25 +489,25 @@ best over the row's corners and conditions.
      - Cause
    * - ``eye_height``
      - at least 2.8 mA
-     - 2.46 mA at ss, 2.97 at tt, 2.90 at ff
+     - 2.45 mA at ss, 2.96 at tt, 2.90 at ff
      - The front end's slow edges leave the gates crossing where both switches are weak.
    * - ``ddj``
      - at most 20 ps
-     - 24.5 ps at ss, 19.4 at tt, 17.0 at ff
+     - 24.6 ps at ss, 19.5 at tt, 17.2 at ff
      - As the eye height.
    * - ``mod_trimmed``
      - 3.8 to 4.2 mA
-     - 2.94 to 4.38 mA, 30 of the 36 runs outside; least 3.14, 3.26 and 2.94 mA at tt, ss and ff
+     - 3.04 to 4.31 mA, 28 of the 36 runs outside; least 3.22, 3.19 and 3.04 mA at tt, ss and ff
      - After a trim at 27 C the eye-centre amplitude over the settled one falls between -20 and 85 C, and the settled
        amplitude drifts, because the front end does not switch the pre-driver fully when hot; at 3.15 V and Vf 2.3 V
        the out cascode leaves saturation.
    * - ``flatness``
      - at most 5%
-     - 9.6, 8.4 and 7.5% at ss (85, 27 and -20 C)
+     - 11.6, 10.3 and 9.2% at ss (85, 27 and -20 C)
      - The out cascode needs 0.54 V at ss and 85 C. Wider cascodes met the row but ran the trim out of code at ff.
    * - ``edge_share``
      - -5 to 5%
-     - 57.6% at ss and -20 C, -20.8% at ff and 85 C, -7.4 to 12.2% at tt
+     - 57.1% at ss and -20 C, -20.8% at ff and 85 C, -7.4 to 12.1% at tt
      - The feed-forward's charge follows the passive corners, and the main path's speed follows temperature.
    * - ``swing_temperature``
      - at most 3%
@@ -513,7 +515,7 @@ best over the row's corners and conditions.
      - The front end does not steer the pre-driver's tail fully when hot; the swing loop holds the settled swing
        within 1.2 to 2.6% at tt and ss in the output driver's gate bench.
 
-The stretch rows ``ddj_stretch`` (24.5 ps at ss against 12 ps) and ``flatness_2v5`` (17.0 to 19.2% against 5%) are
+The stretch rows ``ddj_stretch`` (24.6 ps at ss against 12 ps) and ``flatness_2v5`` (20.0 to 22.2% against 5%) are
 missed too and gate nothing. The project's rows ``eye_step_per_code`` and ``amplifier_limits`` and four rows of the output
 driver's own configuration are missed as well (README, Results). The causes and the attempts made are recorded in the
 design notes, in the sections Compliance at the top of the forward-voltage range, Code range across corners and Gate

@@ -1117,3 +1117,39 @@ solver, at its default relative pivot threshold of 1e-3, ordered the matrix arou
 410 thousand entries (22 thousand before fill-in), so each factorisation took 0.2 s; ss and ff ran in three
 minutes. The bench sets ``pivrel`` to 1e-2, which keeps the fill under a thousand. tt now runs in three minutes and
 reads 1.132 V, and ss reads 1.07072 V with either threshold (``signoff sim signoff/mod_dac.toml writes``).
+
+Bias cascode gate at low bias codes
+-----------------------------------
+The bias cascode M18 shared its gate with the steering cascodes (ib_vcp), which falls as the mod code rises once the
+replica follows the code. At bias code 0 the bias DAC's output device XM21 carries no current, so the bias node rested
+one cascode gate-source voltage above ib_vcp, and with the data running it also followed out down through M18. XM21
+then saw 1.45 V (tt) and 1.55 V (ss) from source to drain at mod code 63, and 1.33 V at ss already at mod code 40.
+At bias code 1 its 0.1 mA lifted the node only a little. The channel's own rows ran the trimmed codes alone and did not
+see it. The row ``lv_stress_low_bias`` (bench ``low_bias``) now runs PRBS7 at bias code 0 under mod codes 40 and 63 and
+at bias code 1 under mod code 63, and read 1.449 V at tt on the old design (extracted).
+
+A fixed gate cannot serve every code, because the node must stay within 1.26 V of vddh with no current and keep the
+mirror in saturation at full current, and the 100 um cascode's gate-source voltage grows by 0.71 to 0.88 V between
+the two. At code 0 (DC, schematic, tt, ss and ff) a fixed gate at the old level gave 1.21, 1.34 and 1.08 V, a fixed
+gate with a 250 um cascode 1.00, 1.11 and 0.90 V, and a fixed gate with a 300 uA standing current through the cascode
+1.02, 1.13 and 0.91 V. The 250 um cascode also cost the eye 0.16 mA and 1.8 ps at tt (schematic, codes 40 and 25), and
+a 200 um one still left 1.16 V at ss.
+
+M18 now has its own gate, vcb, which the bias DAC makes from a replica of the bias path. A spare output-mirror unit
+(XM22, I_bias/32) runs through a 1/32 copy of the bias cascode (XM23, so the unit's drain sits as deep as XM21's) into
+a 2:1 hv NMOS mirror (XM24, XM25), which sinks I_bias/64 through a 1/64 diode of the bias cascode (XM26). The diode
+hangs from vddh on 4.8 kohm (R30), which also carries a fixed 50 uA (XM27, XM28), and C2 holds vcb to vddh. vcb thus
+falls with the cascode's own gate-source voltage as the code rises, and the bias node sits 0.10 to 0.14 V under vddh
+at code 0, 0.40 to 0.45 V at code 25 and 0.44 to 0.57 V at code 63 at tt, ss and ff, with the data low (DC,
+schematic). XM21 stays in saturation at every code, so code 63 now gives 6.4 to 6.7 mA at mod code 40, where it gave
+4.5 to 5.2 mA. With no bias the sinks stop and vcb rests at vddh. A DC sweep by hand over mod codes 0 to 63 in steps
+of 8 and bias codes 0, 1, 2, 4, 8, 16, 25, 32, 48 and 63, with the data held in both states (extracted driver and
+DAC), found no lv device past 1.20 V at any corner; the largest are the code gates of the bias DAC's unit switches,
+static at 0.95 of vdd, and at ss the out side's keep-alive (1.15 V at mod code 63). On the extracted channel at tt the
+trim picks the same mod code, and the eye reads 2.96 mA and 19.5 ps (2.97 mA and 19.4 ps before). In the schematic eye
+at codes 40 and 25 the move of M18's gate alone cost 0.6 ps: an ideal copy of ib_vcp on M18's gate kept the old
+figure, while 1 nF on vcb did not restore it, and the cause was not traced further.
+In the sign-off run the row ``lv_stress_low_bias`` reads 1.14, 1.15 and 1.19 V at tt, ss and ff; the worst pairs
+are the receiver's input gates at tt and ff and the out side's keep-alive at ss, mod code 63, none of them in the bias
+path. Every other row keeps its status, but flatness at ss grew from 7.5, 8.4 and 9.6% to 9.2, 10.3 and 11.6% (-20,
+27 and 85 C); that run was not taken apart, so the cause is not known.

@@ -551,3 +551,9 @@ Later findings
        6.3 mA and one trim ran out of code.
      - Replica current follows the code.
      - Channel row ``mod_range_top``.
+   * - LB1
+     - high
+     - Bias code 0, mod code 63: the bias cascode's gate followed the mod code, and the bias mirror saw 1.45 V (tt)
+       and 1.55 V (ss).
+     - A bias DAC replica sets that gate from the bias code.
+     - Row ``lv_stress_low_bias``.

@@ -204,8 +204,8 @@ T {2:1, I_bias/64 through the gate diode} 1790 -250 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2300 -590 0 0 {name=R30 w=2e-6 l=37.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2300 -620 0 1 {name=lrR30t sig_type=std_logic lab=vddh}
 C {lab_pin.sym} 2300 -560 0 1 {name=lrR30s sig_type=std_logic lab=vcb_top}
-T {4.8 kohm: 50 uA and I_bias/64 put the bias node
-0.45 V under vddh at code 25, 0.6 V at code 63} 2370 -600 0 0 0.2 0.2 {}
+T {4.8 kohm: 50 uA and I_bias/64 hold the bias node
+0.40 to 0.45 V under vddh at code 25} 2370 -600 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2300 -440 0 0 {name=M26 l=0.4u w=1.56u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2320 -470 0 1 {name=lrM26t sig_type=std_logic lab=vcb_top}
 C {lab_pin.sym} 2280 -440 0 0 {name=lrM26g sig_type=std_logic lab=vcb}
@@ -223,7 +223,7 @@ C {lab_pin.sym} 2620 -350 0 1 {name=lrM28t sig_type=std_logic lab=fixed_low}
 C {lab_pin.sym} 2580 -320 0 0 {name=lrM28g sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 2620 -290 0 1 {name=lrM28s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2620 -320 0 1 {name=lrM28b sig_type=std_logic lab=vss}
-T {50 uA past the diode, so the drop at code 0 is fixed and small} 2690 -330 0 0 0.2 0.2 {}
+T {50 uA into R30 past the diode, so the diode carries the code's share alone} 2690 -330 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2900 -560 0 0 {name=C2 model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2900 -590 0 1 {name=lrC2t sig_type=std_logic lab=vddh}
 C {lab_pin.sym} 2900 -530 0 1 {name=lrC2s sig_type=std_logic lab=vcb}

@@ -24,54 +24,55 @@ layouts.
 
 ## Results
 
-The figures below come from `signoff run signoff/laser_driver.toml` in the CI run (`.ci/run` in a fresh clone) of the
-commit "Benches and figures on the code-following replica", with the output driver and the modulation DAC taken from their extracted
+The figures below come from `signoff run signoff/laser_driver.toml` on the commit "Bias cascode gate from a replica of
+the bias path", run in the working tree before the CI run of the same sources, with the output driver and the modulation DAC taken from their extracted
 layouts (capacitance only, parallel fingers merged) and the other blocks from their schematics: PRBS7 at 10 Gb/s, 200 mVppd at the pins, trim to 4 mA and
 6 mA at 27 C for each corner, then the run at the corner. Every eye is judged on the running channel (see Trim). The
 trim rows run both temperature ends and both vddh ends at each corner with three fixed-seed mismatch samples. signoff
 labels these figures "schematic"; the cell netlist of every run says that output_driver and mod_dac are "extracted by
-the project". The status is signoff's verdict. The previous column gives the design before the steering cascode replica
-followed the code, from the run of the commit "Trim rows on the shielded DAC", and the model column the Verilog-A model's figures from the model bench, on PRBS7 at the
+the project". The status is signoff's verdict. The previous column gives the design whose bias cascode shared the steering
+cascodes' gate, from the CI run of the commit "Benches and figures on the code-following replica", and the model column the Verilog-A model's figures from the model bench, on PRBS7 at the
 fixed codes 40 and 25, beside the transistors' at the same codes.
 
 | Row | Limit | tt | ss | ff | Status | Previous (tt, ss, ff) | Model, codes 40 and 25 (tt, ss, ff) |
 |---|---|---|---|---|---|---|---|
 | function, bit errors | 0 | 0 | 0 | 0 | met | 0, 0, 0 | |
-| eye_height, junction current | ≥ 2.8 mA | 2.97 | 2.46 | 2.90 | not met (met at tt and ff) | 2.99, 2.45, 2.88 | 3.58, 3.03, 3.59 (transistors 3.05, 2.36, 3.10) |
-| ddj | ≤ 20 ps | 19.4 | 24.5 | 17.0 | not met (met at tt and ff) | 19.2, 24.7, 16.4 | 5.5, 7.5, 2.0 (transistors 18.8, 22.1, 13.8) |
+| eye_height, junction current | ≥ 2.8 mA | 2.96 | 2.45 | 2.90 | not met (met at tt and ff) | 2.97, 2.46, 2.90 | 3.58, 3.03, 3.59 (transistors 3.04, 2.35, 3.09) |
+| ddj | ≤ 20 ps | 19.5 | 24.6 | 17.2 | not met (met at tt and ff) | 19.4, 24.5, 17.0 | 5.5, 7.5, 2.0 (transistors 18.9, 22.4, 13.9) |
 | lv_stress, PRBS7 run | ≤ 1.26 V | 1.14 | 1.11 | 1.19 | met | 1.14, 1.11, 1.19 | |
+| lv_stress_low_bias, PRBS7 at bias code 0 under mod codes 40 and 63, bias code 1 under 63 | ≤ 1.26 V | 1.14 | 1.15 | 1.19 | met | 1.45 at tt (not run at ss and ff) | |
 | lv_stress_supply_order | ≤ 1.26 V | 1.18 | 1.21 | 1.23 | met | 1.18, 1.21, 1.23 | |
-| power, vdd and vddh | ≤ 130 mW | 123.2 | | | met | 122.8 | |
-| mod_trimmed | 3.8 to 4.2 mA | 3.14 to 4.28 | 3.26 to 4.15 | 2.94 to 4.38 | not met | 3.22 to 4.25, 3.11 to 4.15, 3.05 to 4.36 (no value from ff sample 3) | |
-| bias_trimmed | 5.7 to 6.3 mA | 5.78 to 6.10 | 5.72 to 6.15 | 5.84 to 6.20 | met | 5.80 to 6.09, 5.72 to 6.12, 5.88 to 6.20 (no value from ff sample 3) | |
-| mod_untrimmed (reported) | | 3.48 to 4.57 | 3.76 to 4.81 | 3.03 to 4.22 | | 3.52 to 4.35, 3.83 to 4.61, 3.15 to 4.06 | |
-| bias_untrimmed (reported) | | 6.19 to 6.97 | 6.07 to 6.87 | 6.29 to 7.10 | | 6.31 to 6.72, 6.20 to 6.63, 6.41 to 6.84 | |
-| flatness, 1.6 to 2.3 V, ss at -20, 27, 85 C | ≤ 5% | | 7.5, 8.4, 9.6 | | not met | 9.4, 10.2, 11.2 | not modelled: the model's knee is static, see Model |
-| flatness_2v5 (stretch) | ≤ 5% | | 17.0 to 19.2 | | not met | 20.3 to 21.4 | |
-| model_agreement | ≤ 5% | 0.39 | 0.73 | 1.66 | met | 0.14, 1.72, 1.17 | amplitude 4.11, 3.92, 3.99 mA (transistors 4.13, 3.89, 4.06) |
+| power, vdd and vddh | ≤ 130 mW | 123.7 | | | met | 123.2 | |
+| mod_trimmed | 3.8 to 4.2 mA | 3.22 to 4.22 | 3.19 to 4.12 | 3.04 to 4.31 | not met | 3.14 to 4.28, 3.26 to 4.15, 2.94 to 4.38 | |
+| bias_trimmed | 5.7 to 6.3 mA | 5.80 to 6.11 | 5.72 to 6.14 | 5.82 to 6.21 | met | 5.78 to 6.10, 5.72 to 6.15, 5.84 to 6.20 | |
+| mod_untrimmed (reported) | | 3.58 to 4.25 | 3.87 to 4.49 | 3.11 to 3.94 | | 3.48 to 4.57, 3.76 to 4.81, 3.03 to 4.22 | |
+| bias_untrimmed (reported) | | 6.41 to 6.70 | 6.29 to 6.60 | 6.53 to 6.81 | | 6.19 to 6.97, 6.07 to 6.87, 6.29 to 7.10 | |
+| flatness, 1.6 to 2.3 V, ss at -20, 27, 85 C | ≤ 5% | | 9.2, 10.3, 11.6 | | not met | 7.5, 8.4, 9.6 | not modelled: the model's knee is static, see Model |
+| flatness_2v5 (stretch) | ≤ 5% | | 20.0 to 22.2 | | not met | 17.0 to 19.2 | |
+| model_agreement | ≤ 5% | 0.34 | 0.76 | 1.61 | met | 0.39, 0.73, 1.66 | amplitude 4.12, 3.92, 4.00 mA (transistors 4.13, 3.89, 4.06) |
 
 The project's own rows on the channel bench show whether the DAC sets the modulation:
 
 | Row | Limit | tt | ss | ff | Status | Previous (tt, ss, ff) |
 |---|---|---|---|---|---|---|
-| mod_code_range, trimmed mod code | 28 to 52 | 37 | 29 | 43 | met | 38, 29, 50 |
-| mod_running_trimmed, trim pattern at the trimmed codes, 27 C | 3.8 to 4.2 mA | 3.99 | 4.01 | 3.99 | met | 4.00, 4.01, 3.99 |
-| mod_range_top, trim pattern at mod code 63 and bias code 25, 27 C, three samples | ≥ 4.0 mA | 4.82 to 5.26 | 5.06 to 5.38 | 4.32 to 5.10 | met | 3.99 least, ff sample 3 |
-| edge_share, eye centre against settled, -20 and 85 C | ±5% | +12.2, -7.4 | +57.6, +23.7 | -7.8, -20.8 | not met | +11.4, -5.8, +56.1, +22.0, -10.6, -20.0 |
-| step_per_code, settled, codes 38 to 42 | 90 to 110 uA | 109.3 | 103.1 | 109.3 | met | 86.2, 70.7, 89.4 |
-| eye_step_per_code, eye centre, codes 32 to 48 | ≥ 80 uA | 47.6 | 38.8 | 52.5 | not met | 36.9, 36.0, 33.9 |
-| swing_temperature, settled pre-driver swing, -20 against 85 C | ≤ 3% | 13.6 | 12.2 | 19.6 | not met | 13.8, 12.2, 20.4 |
-| bias_movement, bias DAC output with the data | ≤ 2% | 0.54 | 0.51 | 0.63 | met | 0.53, 0.53, 0.59 |
-| amplifier_limits, gate swing at 150 against 250 mVppd | ≤ 2% | 7.4 | 11.6 | 5.5 | not met | 7.3, 11.7, 5.0 |
+| mod_code_range, trimmed mod code | 28 to 52 | 37 | 29 | 43 | met | 37, 29, 43 |
+| mod_running_trimmed, trim pattern at the trimmed codes, 27 C | 3.8 to 4.2 mA | 3.99 | 4.00 | 3.99 | met | 3.99, 4.01, 3.99 |
+| mod_range_top, trim pattern at mod code 63 and bias code 25, 27 C, three samples | ≥ 4.0 mA | 5.06 to 5.09 | 5.24 to 5.30 | 4.61 to 4.81 | met | 4.82 to 5.26, 5.06 to 5.38, 4.32 to 5.10 |
+| edge_share, eye centre against settled, -20 and 85 C | ±5% | +12.1, -7.4 | +57.1, +23.3 | -7.8, -20.8 | not met | +12.2, -7.4, +57.6, +23.7, -7.8, -20.8 |
+| step_per_code, settled, codes 38 to 42 | 90 to 110 uA | 109.8 | 104.4 | 109.4 | met | 109.3, 103.1, 109.3 |
+| eye_step_per_code, eye centre, codes 32 to 48 | ≥ 80 uA | 48.6 | 40.1 | 53.3 | not met | 47.6, 38.8, 52.5 |
+| swing_temperature, settled pre-driver swing, -20 against 85 C | ≤ 3% | 13.6 | 12.2 | 19.6 | not met | 13.6, 12.2, 19.6 |
+| bias_movement, bias DAC output with the data | ≤ 2% | 0.43 | 0.55 | 0.48 | met | 0.54, 0.51, 0.63 |
+| amplifier_limits, gate swing at 150 against 250 mVppd | ≤ 2% | 7.4 | 11.6 | 5.4 | not met | 7.4, 11.6, 5.5 |
 
-The settled amplitude of long runs moves 6.8, 12.4 and 2.8% between -20 and 85 C (tt, ss, ff), printed by the
+The settled amplitude of long runs moves 6.8, 12.3 and 2.8% between -20 and 85 C (tt, ss, ff), printed by the
 channel bench as `settled_change_pct`.
 
-Every trim ends in range: at code 63 the weakest sample at ff still reaches 4.32 mA, and the trimmed mod codes span
-33 to 42 at tt, 19 to 36 at ss and 41 to 51 at ff over the mismatch samples. The weakest ff sample's top is set by
-its gate drive, not by the room above the cascode sources (design notes, Modulation range at ff). The mismatch
-samples are not the previous column's dice: the DAC's extraction orders its devices differently, and each fixed seed
-draws another die.
+Every trim ends in range: at code 63 the weakest sample at ff still reaches 4.61 mA, and the trimmed mod codes span
+39 to 40 at tt, 28 to 33 at ss and 46 to 47 at ff over the mismatch samples (bias codes 16 to 26). The mismatch
+samples are not the previous column's dice: the bias DAC's replica adds devices to the netlist, and each fixed seed
+then draws another die. Flatness at ss is 1.7 to 2.0 points worse than in the previous run, and the cause was not
+traced (design notes, Bias cascode gate at low bias codes).
 
 The drawn blocks' own configurations judge them alone, extracted. `signoff/output_driver.toml` holds the steered step
 into the VCSEL load with a 4.0 mA tail (3.89, 3.85 and 3.89 mA against 3.8 to 4.1), the gate drive at mod code 52 at
@@ -134,7 +135,7 @@ patterns, so the time constants are fitted on the running channel. `make prbs15`
 `make linearity` records both DACs' DNL and INL over all 64 codes at each corner on
 transistors in `doc/records/linearity.csv`.
 
-The model matches the eye-centre amplitude within 1.7% at every corner (0.39, 0.73 and 1.66% at tt, ss and ff in the
+The model matches the eye-centre amplitude within 1.7% at every corner (0.34, 0.76 and 1.61% at tt, ss and ff in the
 run of Results) and the mean within 1.7%. Its eye is more
 open and its jitter smaller than the transistors' (table above), and its compliance is a static knee, while most of
 the flatness loss at ss is dynamic, so eye height, jitter and flatness are to be taken from the transistors.
@@ -145,14 +146,19 @@ The modulation DAC's current is the tail of two lv PMOS switches (160 um) whose 
 drain feeds an hv PMOS steering cascode (250 um), one into out and one into a 40 ohm dummy load. Each cascode source
 also gets 1.9 mA from an lv PMOS keep-alive (300u/0.5u, a mirror of ib_keep, so its current does not move with
 temperature), which keeps the cascode on through its off bits, and the out side's keep-alive is part of the bias. The
-bias DAC's current reaches out through its own 100 um hv PMOS cascode, so the bias mirror never sees the data. The
-cascode gate comes from an hv PMOS replica under 4.0 kohm that carries 45 uA from the reference and I_dac/64 from the
-modulation DAC (a spare unit of its output mirror, I_dac/32, through a 2:1 hv NMOS mirror), so the replica runs near the
-on cascode's density at every code. The switch drains then sit 0.38, 0.45 and 0.54 V under vddh at mod codes 25, 40
-and 63 (tt, 27 C, DC on the extracted DAC), and the room for the DAC mirror and the on switch grows with the code that
-a corner's trim needs. At ss and 85 C the hv PMOS needs about 0.5 V across it, so with vddh at 3.15 V the out
-cascode leaves saturation as out nears 2.3 V (see the flatness row). At code 52 the keep-alive keeps 203 mV over
-its saturation voltage at ss and 85 C (the output driver's gate bench).
+bias DAC's current reaches out through its own 100 um hv PMOS cascode, so the bias mirror never sees the data. That
+cascode's gate (vcb) comes from a replica of the bias path in the bias DAC: a spare unit of its output mirror, through
+a 1/32 copy of the bias cascode and a 2:1 hv NMOS mirror, draws I_bias/64 through a 1/64 diode of the cascode on 4.8
+kohm, which also carries a fixed 50 uA. The gate then follows the bias code and not the mod code, and the bias node
+sits 0.10 to 0.14 V under vddh at bias code 0, 0.40 to 0.45 V at code 25 and 0.44 to 0.57 V at code 63 (tt, ss and ff
+at their own temperatures, DC on the schematic). The steering cascodes' gate comes from an hv PMOS replica under 4.0
+kohm that carries 45 uA from the reference and I_dac/64 from the modulation DAC (a spare unit of its output mirror,
+I_dac/32, through a 2:1 hv NMOS mirror), so the replica runs near the on cascode's density at every code. The switch
+drains then sit 0.38, 0.45 and 0.54 V under vddh at mod codes 25, 40 and 63 (tt, 27 C, DC on the extracted DAC), and
+the room for the DAC mirror and the on switch grows with the code that a corner's trim needs. At ss and 85 C the hv
+PMOS needs about 0.5 V across it, so with vddh at 3.15 V the out cascode leaves saturation as out nears 2.3 V (see the
+flatness row). At code 52 the keep-alive keeps 203 mV over its saturation voltage at ss and 85 C (the output driver's
+gate bench).
 
 The pre-driver is an lv NMOS pair (240 um, 20 mA) under hv NMOS cascodes, with 34 ohm rppd loads hanging from
 load_top. Two loops bias it:
@@ -183,7 +189,7 @@ driver and modulation DAC (the other blocks schematic), trimmed at 27 C:
 |---|---|---|---|---|---|---|
 | 500 | the sweep's resizing and run, by hand for this value | 0 | 2.26 at -20 C, 1.22 at 85 C | 20.4, 34.8 | 46 | -8.0, (not finished), -21.0 |
 | 650 | the same, by hand | 0 | 2.62 | 20.7 | 39 | +4.2, -4.0, -12.6 |
-| 800 | `signoff run signoff/laser_driver.toml` (Results) | 0 | 2.97 | 19.4 | 37 | +12.2, +3.5, -7.4 |
+| 800 | `signoff run signoff/laser_driver.toml` (Results) | 0 | 2.96 | 19.5 | 37 | +12.1, +3.5, -7.4 |
 
 The 500 and 650 fF rows were judged on the first trim pattern and PRBS7 period after the start, before the benches
 judged the running channel, so they do not compare with the 800 fF row. In every row the eye-centre amplitude over
@@ -238,9 +244,9 @@ ramps at ff and 85 C, can also take sg13_lv devices past 1.26 V.
 |---|---|---|---|
 | input_receiver | vdd | two 50 ohm rppd to a decoupled common-mode node, one lv NMOS CML stage | 3.2 mA |
 | limiting_amp | vdd | two lv NMOS CML stages with rppd loads, driving the pre-driver pair | 2.5 mA and 6.7 mA, tails biased at 1.7 uA/um from nbias |
-| output_driver | vddh, vdd | pre-driver with a swing loop and an off-level regulator, lv PMOS switches, hv steering cascodes with lv PMOS keep-alives, bias cascode, 0.8 pF feed-forward, cascode bias | 20 mA pre-driver, 1.9 mA a keep-alive, 0.6 mA of loops and replicas |
+| output_driver | vddh, vdd | pre-driver with a swing loop and an off-level regulator, lv PMOS switches, hv steering cascodes with lv PMOS keep-alives, bias cascode with its gate on vcb, 0.8 pF feed-forward, cascode bias | 20 mA pre-driver, 1.9 mA a keep-alive, 0.6 mA of loops and replicas |
 | mod_dac | vdd, vddh | 63 lv NMOS units of 12.5 uA (one m-instance a bit) on a unit diode, hv NMOS cascode, lv PMOS mirror 4:32 of 1 um length, a spare mirror unit that adds I_dac/64 to the cascode replica's current on vcp | 4 mA out at code 40, 0.13 mA in the room leg |
-| bias_dac | vdd, vddh | as mod_dac | 2.5 mA out at code 25 |
+| bias_dac | vdd, vddh | as mod_dac, and a replica of the bias path (a spare mirror unit, 1/32 and 1/64 copies of the bias cascode, 4.8 kohm) that sets the bias cascode's gate vcb from the bias code | 2.5 mA out at code 25, 0.18 mA in the replica |
 | reference | vdd, vddh | lv NMOS diode for iref, two 100 uA sinks and a 45 uA sink under hv NMOS cascodes, the cascode gate vcasn from an lv and an hv diode in series | 0.45 mA |
 
 Every CML load pair in the vdd domain hangs from vdd through a shared rppd, and every CML output has a bleeder, so no
