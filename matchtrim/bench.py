@@ -47,8 +47,17 @@ BIAS_MIRROR = "@n.xdut.xbias.xm21.nsg13_lv_pmos[ids]"
 STEP_CODES = (38, 42)
 EYE_STEP_CODES = (32, 48)
 TEMPERATURE_ENDS = (-20.0, 85.0)
+# power-up from every node at 0 V: (vddh's ramp start, vdd's and iref's ramp start, ramp time, vcb held at vddh)
+POWER_UPS = {"together": (0.0, 0.0, 10e-6, False), "vddh_first": (0.0, 10e-6, 10e-6, False),
+             "vdd_first": (10e-6, 0.0, 10e-6, False), "together_1us": (0.0, 0.0, 1e-6, False),
+             "vcb_held": (0.0, 0.0, 0.0, True)}
+POWER_UP_DELAY = 0.1e-6
+POWER_UP_SETTLE = 5e-6
+# the start-up rows' limits, also the bands of the settling time after the last ramp
+POWER_UP_VOLTS, POWER_UP_PCT = 20e-3, 0.5
 POINT_FIELDS = ("mod", "bias", "temp", "vdd", "vddh", "vf_offset", "amplitude_ma", "mean_ma")
 SAMPLE_STEP = 1e-12
+TRANSISTORS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 
 
 def environment(name):
@@ -61,9 +70,19 @@ def environment(name):
 DUT = "xdut inp inn out iref mod0 mod1 mod2 mod3 mod4 mod5 bias0 bias1 bias2 bias3 bias4 bias5 vdd vddh 0 laser_driver"
 
 
-def lv_devices(root):
+def lv_devices(root, models=netlist.LOW_VOLTAGE):
+    """The channel's devices of the given models, thin-oxide transistors unless told."""
     texts = [Path(environment("netlist")).read_text(), (root / "spice/laser_driver.spice").read_text(), DUT]
-    return netlist.devices(*netlist.parse(*texts))
+    return netlist.devices(*netlist.parse(*texts), models=models)
+
+
+def transistor_nodes(root):
+    """Every node at a transistor terminal in the IP: the nodes with a DC state, not the extraction's loose metal."""
+    found = lv_devices(root, models=TRANSISTORS)
+    nodes = {node for _, terminals in found for node in terminals.values() if node != "0"}
+    if not nodes:
+        raise ValueError("no transistor in the channel's netlist")
+    return sorted(nodes)
 
 
 def source_lines(bits):
@@ -353,6 +372,126 @@ def flatness(root, folder):
     bench.write_points()
 
 
+def largest_error(reference, final):
+    """Largest absolute difference between two sets of named values, with its name; every name must be in both."""
+    if not reference or set(reference) != set(final):
+        missing = sorted(set(reference) ^ set(final))
+        raise ValueError(f"the two sets differ in {missing[:5]}" if reference else "no values to compare")
+    errors = {name: abs(final[name] - reference[name]) for name in reference}
+    if not all(np.isfinite(value) for value in errors.values()):
+        raise ValueError("a value is not finite")
+    name = max(sorted(errors), key=errors.get)
+    return errors[name], name
+
+
+def settled_from(time, values, target, tolerance):
+    """First time after which the values stay within the tolerance of the target; the last time if they end outside."""
+    time, values = np.asarray(time, float), np.asarray(values, float)
+    if time.ndim != 1 or time.shape != values.shape or len(time) < 2 or np.any(np.diff(time) <= 0):
+        raise ValueError("a settling time needs one value at each of two or more rising times")
+    if not (np.all(np.isfinite(values)) and np.isfinite(target)):
+        raise ValueError("a value is not finite")
+    outside = np.nonzero(np.abs(values - target) > tolerance)[0]
+    if not len(outside):
+        return float(time[0])
+    return float(time[min(outside[-1] + 1, len(time) - 1)])
+
+
+def power_up_deck(root, folder, corner_vdd, corner_vddh):
+    """The channel from 0 V: supplies, iref and the code pins ramp, a static one at the input, no board capacitors."""
+    delay = POWER_UP_DELAY
+    ramp = lambda lo, start, top: f"pwl(0 {{{lo}}} {{{delay}+{start}}} {{{lo}}} {{{delay}+{start}+ramp}} {{{top}}})"
+    codes = []
+    for group, code in (("mod", MOD_NOMINAL), ("bias", BIAS_NOMINAL)):
+        for bit in range(6):
+            codes += [f"e{group}{bit} {group}{bit}_drive 0 vdd 0 {(code >> bit) & 1}", f"r{group}{bit} {group}{bit}_drive {group}{bit} 1k"]
+    lines = [
+        "* matchtrim channel, power-up from every node at 0 V, or from vcb held at vddh",
+        f'.include "{environment("header")}"',
+        f'.include "{environment("netlist")}"',
+        f'.include "{root / "spice/laser_driver.spice"}"',
+        f'.include "{root / "benches/vcsel.spice"}"',
+        f".param supply_vdd={corner_vdd} supply_vddh={corner_vddh} start_vdd=0 start_vddh=0 ramp=10u on=0 hold=0",
+        ".options method=gear reltol=1e-4",
+        f"vvdd vdd 0 {ramp('on*supply_vdd', 'start_vdd', 'supply_vdd')}",
+        f"vvddh vddh 0 {ramp('on*supply_vddh', 'start_vddh', 'supply_vddh')}",
+        "* host reference current with its source resistance, with vdd",
+        f"iiref 0 iref {ramp('on*100u', 'start_vdd', '100u')}",
+        "riref iref 0 10meg",
+        "* code pins from CMOS outputs on vdd: codes 40 and 25",
+        *codes,
+        "* a static one, 200 mV at the pins, 50 ohm a side",
+        "vdata inp_drive inn_drive dc 0.2",
+        "rinp inp_drive inp 50",
+        "rinn inn_drive inn 50",
+        "* vcb held at vddh through the operating point, released after the delay",
+        "shold vddh xdut.vcb hold 0 hold_switch",
+        f"vhold hold 0 pwl(0 {{hold}} {delay} {{hold}} {delay * 1.01} 0)",
+        ".model hold_switch sw vt=0.5 ron=100 roff=1e15",
+        DUT,
+        "xvcsel out 0 vcsel vf_offset=0",
+        ".end",
+    ]
+    path = folder / "power_up.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def node_values(session, nodes):
+    """The nodes' voltages at the last point of the current plot."""
+    return {name: float(session.vector(name)[-1]) for name in nodes}
+
+
+def power_up(root, folder):
+    """State a few microseconds after each power-up against the DC operating point, at both temperature ends."""
+    temp, vdd, vddh = conditions()
+    nodes = transistor_nodes(root)
+    session = Session(folder / "ngspice.log")
+    session.command(f"source {power_up_deck(root, folder, vdd, vddh)}")
+    node_errors, currents, vcb_errors, bias_errors, settling = [], [], [], [], []
+    for at in sorted({temp, *TEMPERATURE_ENDS}):
+        settings = {"on": 1, "hold": 0, "start_vdd": 0, "start_vddh": 0}
+        for name, value in settings.items():
+            session.command(f"alterparam {name}={value}")
+        session.command("reset")
+        session.command(f"option temp={at}")
+        session.command("op")
+        reference, current = node_values(session, nodes), float(session.vector(JUNCTION)[-1])
+        print(f"operating point at {at:g} C: vcb {reference['xdut.vcb']:.4f} V, bias_node {reference[BIAS_NODE]:.4f} V, "
+              f"VCSEL {current * 1e3:.4f} mA")
+        for case, (start_vddh, start_vdd, ramp_time, held) in POWER_UPS.items():
+            settings = {"on": int(held), "hold": int(held), "start_vdd": start_vdd, "start_vddh": start_vddh,
+                        "ramp": max(ramp_time, 1e-9)}
+            for name, value in settings.items():
+                session.command(f"alterparam {name}={value}")
+            session.command("reset")
+            session.command(f"option temp={at}")
+            stop = POWER_UP_DELAY + max(start_vdd, start_vddh) + ramp_time + POWER_UP_SETTLE
+            session.command(f"tran 5n {stop}" + ("" if held else " uic"))
+            final, final_current = node_values(session, nodes), float(session.vector(JUNCTION)[-1])
+            # settling after the last ramp, or after the release of vcb: vcb, the bias node and the VCSEL current
+            time, ramped = session.vector("time"), stop - POWER_UP_SETTLE
+            since = [settled_from(time, session.vector(node), reference[node], POWER_UP_VOLTS) for node in ("xdut.vcb", BIAS_NODE)]
+            since.append(settled_from(time, session.vector(JUNCTION), current, current * POWER_UP_PCT / 100))
+            settling.append(max(max(since) - ramped, 0.0))
+            error, node = largest_error(reference, final)
+            label = f"{case}_{at:+.0f}c".replace("+", "p").replace("-", "m")
+            print(f"{label}: largest node error at {node}")
+            _print(f"node_error_{label}_mv", error * 1e3)
+            _print(f"vcb_{label}_v", final["xdut.vcb"])
+            _print(f"current_{label}_ma", final_current * 1e3)
+            _print(f"settling_{label}_us", settling[-1] * 1e6)
+            node_errors.append(error)
+            vcb_errors.append(abs(final["xdut.vcb"] - reference["xdut.vcb"]))
+            bias_errors.append(abs(final[BIAS_NODE] - reference[BIAS_NODE]))
+            currents.append(figures.error_pct(final_current, current))
+    _print("node_error_mv", max(node_errors) * 1e3)
+    _print("vcb_error_mv", max(vcb_errors) * 1e3)
+    _print("bias_node_error_mv", max(bias_errors) * 1e3)
+    _print("current_error_pct", max(currents))
+    _print("settling_us", max(settling) * 1e6)
+
+
 def supply_order(root, folder):
     """Post script of the supply-order deck: the largest lv stress over its whole run."""
     vectors = raw.read(folder / "supply_order.raw")
@@ -376,7 +515,7 @@ def dac_writes(root, folder):
 
 def main(argv):
     benches = {"channel": channel, "trim": trimmed, "flatness": flatness, "range": range_top, "low_bias": low_bias,
-               "supply_order": supply_order, "dac_writes": dac_writes}
+               "power_up": power_up, "supply_order": supply_order, "dac_writes": dac_writes}
     if len(argv) != 2 or argv[1] not in benches:
         raise SystemExit(f"usage: python3 -m matchtrim.bench {{{','.join(benches)}}}")
     root, folder = Path.cwd(), Path(environment("dir"))

@@ -155,3 +155,60 @@ def test_low_bias_without_a_saved_terminal_fails(low_bias_run, monkeypatch):
     monkeypatch.setattr(FakeChannel, "vector", lambda self, node: {"vddh": np.array([3.3, 3.3])}[node])
     with pytest.raises(KeyError):
         bench.low_bias(low_bias_run, low_bias_run)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_largest_error_names_the_worst_node_in_either_order(order):
+    reference = dict(list({"vcb": 1.45, "bias_node": 2.87, "tail": 0.9}.items())[::order])
+    final = {"vcb": 3.20, "bias_node": 2.45, "tail": 0.9}
+    error, node = bench.largest_error(reference, final)
+    assert node == "vcb" and error == pytest.approx(1.75)
+    final["bias_node"] = 4.87
+    assert bench.largest_error(reference, final) == (pytest.approx(2.0), "bias_node")
+
+
+@pytest.mark.parametrize("final", [{"vcb": 1.45}, {"vcb": 1.45, "bias_node": 2.87, "out": 1.8},
+                                   {"vcb": 1.45, "bias_node": float("nan")}])
+def test_largest_error_with_a_missing_or_garbled_node_fails(final):
+    with pytest.raises(ValueError):
+        bench.largest_error({"vcb": 1.45, "bias_node": 2.87}, final)
+
+
+def test_largest_error_of_nothing_fails():
+    with pytest.raises(ValueError):
+        bench.largest_error({}, {})
+
+
+def test_settled_from_the_last_sample_outside_the_band():
+    time = np.arange(0.0, 10.0)
+    # within 0.2 of 1.0 from t = 3, one excursion past 0.02 at t = 6, within 0.02 from t = 7
+    values = np.array([3.3, 3.0, 2.0, 1.1, 1.0, 1.01, 1.03, 0.99, 1.0, 1.0])
+    assert bench.settled_from(time, values, 1.0, 0.02) == 7.0
+    assert bench.settled_from(time, values, 1.0, 0.2) == 3.0
+    # a rise onto the target is timed alike
+    assert bench.settled_from(time, 2.0 - values, 1.0, 0.02) == 7.0
+    assert bench.settled_from(time, 2.0 - values, 1.0, 0.2) == 3.0
+    assert bench.settled_from(time, np.ones(10), 1.0, 0.02) == 0.0
+
+
+def test_settled_from_values_that_end_outside_gives_the_last_time():
+    assert bench.settled_from([0.0, 1.0, 2.0], [3.3, 3.2, 3.2], 1.45, 0.02) == 2.0
+
+
+@pytest.mark.parametrize("time, values", [([0.0, 1.0], [1.0]), ([0.0, 0.0, 1.0], [1.0, 1.0, 1.0]), ([0.0], [1.0]),
+                                          ([0.0, 1.0], [1.0, float("nan")])])
+def test_settled_from_garbled_waves_fails(time, values):
+    with pytest.raises(ValueError):
+        bench.settled_from(time, values, 1.0, 0.02)
+
+
+def test_transistor_nodes_are_every_terminal_but_ground_and_loose_metal(tmp_path, monkeypatch):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt bias_dac vcb vddh vss\nxm26 vcb vcb top top sg13_hv_pmos w=1u l=1u\n"
+                     "xr30 vddh top vss rppd w=2u l=37u\nc1 loose vss 1f\nrfloat0 loose 0 1e15\n.ends\n")
+    (tmp_path / "spice").mkdir()
+    ports = bench.DUT.split()[1:-1]
+    (tmp_path / "spice/laser_driver.spice").write_text(f".subckt laser_driver {' '.join(ports[:-1])} vss\n"
+                                                       "xbias vcb vddh vss bias_dac\n.ends\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(cells))
+    assert bench.transistor_nodes(tmp_path) == ["xdut.vcb", "xdut.xbias.top"]

@@ -223,9 +223,16 @@ C {lab_pin.sym} 2620 -350 0 1 {name=lrM28t sig_type=std_logic lab=fixed_low}
 C {lab_pin.sym} 2580 -320 0 0 {name=lrM28g sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 2620 -290 0 1 {name=lrM28s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2620 -320 0 1 {name=lrM28b sig_type=std_logic lab=vss}
-T {50 uA into R30 past the diode, so the diode carries the code's share alone} 2690 -330 0 0 0.2 0.2 {}
+T {a fixed 50 uA, 48 uA of it into R30 past the diode through M27} 2690 -330 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2900 -560 0 0 {name=C2 model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2900 -590 0 1 {name=lrC2t sig_type=std_logic lab=vddh}
 C {lab_pin.sym} 2900 -530 0 1 {name=lrC2s sig_type=std_logic lab=vcb}
-T {1.4 pF to vddh: holds vcb against the cascode's Cgd,
-and with no bias vcb stays at vddh} 2960 -570 0 0 0.2 0.2 {}
+T {1.4 pF to vddh: holds vcb against the cascode's Cgd} 2960 -570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3300 -440 0 0 {name=M29 l=0.45u w=0.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3320 -470 0 1 {name=lrM29t sig_type=std_logic lab=vcb}
+C {lab_pin.sym} 3280 -440 0 0 {name=lrM29g sig_type=std_logic lab=vcasn}
+C {lab_pin.sym} 3320 -410 0 1 {name=lrM29s sig_type=std_logic lab=fixed_low}
+C {lab_pin.sym} 3320 -440 0 1 {name=lrM29b sig_type=std_logic lab=vss}
+T {beside M27, 1/26 of the fixed 50 uA (up to 2.3 uA) drawn from vcb:
+the diode conducts whenever iref is present, so the replica
+has no state without current and vcb cannot rest at vddh} 3390 -450 0 0 0.2 0.2 {}
