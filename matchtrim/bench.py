@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from . import eye, figures, netlist, prbs, raw, settled, trim
-from .session import Session
+from .session import Session, SimulationError
 
 PERIOD = 100e-12
 EDGE = 30e-12
@@ -57,6 +57,10 @@ POWER_UP_SETTLE = 5e-6
 POWER_UP_VOLTS, POWER_UP_PCT = 20e-3, 0.5
 POINT_FIELDS = ("mod", "bias", "temp", "vdd", "vddh", "vf_offset", "amplitude_ma", "mean_ma")
 SAMPLE_STEP = 1e-12
+FALLBACK = "Transient op started"
+# a run whose operating point fell back is run again once with this pivot threshold: at the default 1e-3 the sparse
+# solver can order the extracted DAC's matrix around small pivots and every stepping method fails
+RETRY_PIVREL = 1e-2
 TRANSISTORS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 
 
@@ -83,6 +87,12 @@ def transistor_nodes(root):
     if not nodes:
         raise ValueError("no transistor in the channel's netlist")
     return sorted(nodes)
+
+
+def fell_back(lines):
+    """Whether ngspice ended its operating point in a transient ramp of the sources, after gmin and source stepping
+    failed: the ramp stops long before the board's 100 nF coupling capacitors charge, so the state is no DC solution."""
+    return any(FALLBACK in line for line in lines)
 
 
 def source_lines(bits):
@@ -145,10 +155,16 @@ class Channel:
         changes |= {"supply_vdd": vdd, "supply_vddh": vddh, "vf_offset": vf_offset}
         for name, value in changes.items():
             self.session.command(f"alterparam {name}={value}")
-        self.session.command("reset")
-        # reset brings back the header's temperature
-        self.session.command(f"option temp={temp}")
-        self.session.command(f"tran 2p {stop or TRIM_STOP}")
+        settings = [f"option temp={temp}"]
+        # reset brings back the header's temperature and drops options set here
+        for attempt in (settings, settings + [f"option pivrel={RETRY_PIVREL}"]):
+            self.session.command("reset")
+            for line in attempt:
+                self.session.command(line)
+            if not fell_back(self.session.command(f"tran 2p {stop or TRIM_STOP}")):
+                break
+        else:
+            raise SimulationError(f"no DC operating point at mod {mod}, bias {bias}, {temp} C, Vf offset {vf_offset} V")
         self.runs += 1
         return self.session.vector("time"), self.session.vector(JUNCTION)
 
@@ -455,7 +471,8 @@ def power_up(root, folder):
             session.command(f"alterparam {name}={value}")
         session.command("reset")
         session.command(f"option temp={at}")
-        session.command("op")
+        if fell_back(session.command("op")):
+            raise SimulationError(f"no DC operating point at {at:g} C")
         reference, current = node_values(session, nodes), float(session.vector(JUNCTION)[-1])
         print(f"operating point at {at:g} C: vcb {reference['xdut.vcb']:.4f} V, bias_node {reference[BIAS_NODE]:.4f} V, "
               f"VCSEL {current * 1e3:.4f} mA")
@@ -467,7 +484,8 @@ def power_up(root, folder):
             session.command("reset")
             session.command(f"option temp={at}")
             stop = POWER_UP_DELAY + max(start_vdd, start_vddh) + ramp_time + POWER_UP_SETTLE
-            session.command(f"tran 5n {stop}" + ("" if held else " uic"))
+            if fell_back(session.command(f"tran 5n {stop}" + ("" if held else " uic"))):
+                raise SimulationError(f"no DC operating point with vcb held at {at:g} C")
             final, final_current = node_values(session, nodes), float(session.vector(JUNCTION)[-1])
             # settling after the last ramp, or after the release of vcb: vcb, the bias node and the VCSEL current
             time, ramped = session.vector("time"), stop - POWER_UP_SETTLE

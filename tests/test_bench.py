@@ -212,3 +212,53 @@ def test_transistor_nodes_are_every_terminal_but_ground_and_loose_metal(tmp_path
                                                        "xbias vcb vddh vss bias_dac\n.ends\n")
     monkeypatch.setenv("SIGNOFF_NETLIST", str(cells))
     assert bench.transistor_nodes(tmp_path) == ["xdut.vcb", "xdut.xbias.top"]
+
+
+class FallingSession:
+    """Records commands; each tran answers with the next of its given outcomes (True: the operating point fell back)."""
+
+    def __init__(self, outcomes):
+        self.outcomes, self.commands = list(outcomes), []
+
+    def command(self, text):
+        self.commands.append(text)
+        if text.startswith("tran"):
+            return ["stderr Note: Transient op started"] if self.outcomes.pop(0) else ["stdout Initial Transient Solution"]
+        return []
+
+    def vector(self, name):
+        return np.zeros(2)
+
+
+def channel_with(outcomes):
+    channel = object.__new__(bench.Channel)
+    channel.session, channel.runs = FallingSession(outcomes), 0
+    return channel
+
+
+def test_fell_back_reads_the_transient_operating_point():
+    assert bench.fell_back(["stderr Warning: source stepping failed", "stderr Note: Transient op started"])
+    assert not bench.fell_back(["stderr Note: Dynamic gmin stepping completed", "stdout Initial Transient Solution"])
+
+
+def test_run_keeps_the_default_pivot_when_the_operating_point_holds():
+    channel = channel_with([False])
+    channel.run(29, 25, 27.0, 1.14, 3.15, -0.25)
+    assert not [line for line in channel.session.commands if "pivrel" in line]
+    assert channel.runs == 1
+
+
+def test_run_again_with_the_stricter_pivot_after_a_fallback():
+    channel = channel_with([True, False])
+    channel.run(29, 25, 85.0, 1.14, 3.15, -0.25)
+    commands = channel.session.commands
+    trans = [index for index, line in enumerate(commands) if line.startswith("tran")]
+    assert len(trans) == 2 and channel.runs == 1
+    second = commands[trans[0] + 1:trans[1]]
+    assert second[0] == "reset" and "option temp=85.0" in second and f"option pivrel={bench.RETRY_PIVREL}" in second
+    assert not [line for line in commands[:trans[0]] if "pivrel" in line]
+
+
+def test_run_that_falls_back_twice_fails():
+    with pytest.raises(bench.SimulationError):
+        channel_with([True, True]).run(29, 25, 27.0, 1.14, 3.15, -0.25)
