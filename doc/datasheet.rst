@@ -230,25 +230,27 @@ The codes found in the sign-off run (output driver and modulation DAC extracted,
      - Mismatch samples, bias
    * - tt
      - 37, 20
-     - 39 and 40
-     - 20
+     - 33 to 38
+     - 19 and 20
    * - ss
      - 29, 25
-     - 28 to 33
+     - 20 to 32
      - 23 to 26
    * - ff
      - 43, 16
-     - 46 and 47
-     - 16 and 17
+     - 41 to 45
+     - 16
 
-Every trim of the sign-off run lands inside the 28 to 52 that keeps a margin for the VCSEL's spread. The row
-``mod_code_range`` judges the channel run alone.
+The channel runs trim inside the 28 to 52 that keeps a margin for the VCSEL's spread, and the row
+``mod_code_range`` judges them alone. Two of the three mismatch samples at ss trim under it, to 20 and 27: at the eye
+centre one of them gains only 29 uA a code, so an offset of its die of 0.36 mA moves its trim by 12 codes (row
+``eye_step_per_code``).
 
 Electrical characteristics
 ==========================
 
-The table comes from signoff run signoff/laser_driver.toml on the commit "Bias cascode gate from a replica of the
-bias path", run in the working tree before the CI run of the same sources, which every figure in this document names as "the sign-off run". The channel runs PRBS7 at 10 Gb/s from 200 mVppd at the
+The table comes from signoff run signoff/laser_driver.toml in the CI run of the commit "Channel runs whose operating
+point falls back to a source ramp run again with a stricter pivot", which every figure in this document names as "the sign-off run". The channel runs PRBS7 at 10 Gb/s from 200 mVppd at the
 pins with the codes trimmed at 27 C for the corner, then measures at the corner. Every eye is judged on the running
 channel, the trim pattern on its 14th repetition and the PRBS7 on its second period after 15 repetitions of the trim
 pattern. The trim rows run both temperature
@@ -291,9 +293,9 @@ Modulation and bias
    and mismatch sample that trims, with the ±5% band shaded. Signoff run signoff/laser_driver.toml, trim bench, output driver
    and modulation DAC extracted, the other blocks schematic.
 
-Every trim ends in range: at mod code 63 and 27 C the trim pattern reaches 5.06 to 5.09 mA at tt, 5.24 to 5.30 mA at
-ss and 4.61 to 4.81 mA at ff over the three mismatch samples (row ``mod_range_top``, at least 4.0 mA). Over the 36
-trim runs the bias after trim holds 5.72 to 6.21 mA, and the modulation after trim spans 3.04 to 4.31 mA. The
+Every trim ends in range: at mod code 63 and 27 C the trim pattern reaches 5.15 to 5.36 mA at tt, 5.30 to 5.49 mA at
+ss and 4.69 to 5.14 mA at ff over the three mismatch samples (row ``mod_range_top``, at least 4.0 mA). Over the 36
+trim runs the bias after trim holds 5.77 to 6.14 mA, and the modulation after trim spans 3.05 to 4.30 mA. The
 modulation moves with temperature, because the front end does not switch the pre-driver fully when hot and the
 settled amplitude drifts, and it falls most at 85 C, 3.15 V and Vf 2.3 V, where the out cascode leaves saturation.
 
@@ -307,7 +309,7 @@ Forward voltage
    extracted, the other blocks schematic.
 
 The amplitude falls as the forward voltage rises, because the 250 um out cascode nears the edge of saturation at ss.
-Over 1.6 to 2.3 V it moves 9.2 to 11.6%. At DC the out current in the one state falls only 1.5% over the same range
+Over 1.6 to 2.3 V it moves 9.5 to 11.9%. At DC the out current in the one state falls only 1.5% over the same range
 at ss and 85 C (compliance sweep of the model bench in the sign-off run), so most of the loss is the main path slowing
 near the knee rather than lost current.
 
@@ -381,9 +383,14 @@ loops, the swing loop and the off-level regulator, whose step responses are rows
 The modulation DAC's room leg, which adds I_dac/64 to the steering cascodes' replica, depends on the cascode gate only
 through its own output conductance (a loop gain under 0.01, DC on the extracted DAC), so it is not a feedback loop.
 The same holds for the bias DAC's replica, which sets the bias cascode's gate vcb: 1 uA into vcb moves the replica's
-sink by 7 to 32 nA at bias codes 25 and 63 (a loop gain under 0.04, tt, ss and ff, DC on the schematic), except at
-ss and code 63, where the sink's own drain conductance at vcb = 0.44 V takes 0.27 uA more and opposes the change.
-No block biases itself, because every bias comes from the current into iref.
+sink by 5 to 33 nA at bias codes 25 and 63 (a loop gain under 0.04, tt, ss and ff, DC with the output driver and the
+modulation DAC extracted), except at ss and code 63, where the sink's own drain conductance at vcb = 0.44 V takes
+0.25 uA more and opposes the change. The replica has no state without current: an hv NMOS beside its fixed 50 uA sink
+draws up to 2.3 uA of that current from vcb through the replica's diode, so the diode conducts whenever iref is
+present and vcb cannot rest at vddh. After a power-up from 0 V, or a release of vcb from vddh, vcb falls to its biased
+level within 0.65 us, and the rows ``startup_state`` and ``startup_current`` show the whole channel at its operating
+point 5 us later at every corner and both temperature ends. No block biases itself, because every bias comes from
+the current into iref.
 
 Behavioural model
 =================
@@ -436,21 +443,21 @@ are judged on the same PRBS7 period.
      - ss
      - ff
    * - eye-centre amplitude, model (mA)
-     - 4.12
+     - 4.11
      - 3.92
-     - 4.00
+     - 3.99
    * - eye-centre amplitude, transistors (mA)
      - 4.13
      - 3.89
      - 4.06
    * - ``model_agreement``, amplitude error (%), limit 5
-     - 0.34
-     - 0.76
+     - 0.33
+     - 0.79
      - 1.61
    * - mean, model against transistors (mA)
-     - 6.78 / 6.67
-     - 6.69 / 6.60
-     - 6.87 / 6.78
+     - 6.79 / 6.68
+     - 6.70 / 6.61
+     - 6.88 / 6.79
    * - eye height, model against transistors (mA)
      - 3.58 / 3.04
      - 3.03 / 2.35
@@ -458,7 +465,7 @@ are judged on the same PRBS7 period.
    * - DDJ, model against transistors (ps)
      - 5.5 / 18.9
      - 7.5 / 22.4
-     - 2.0 / 13.9
+     - 1.9 / 13.9
 
 The model meets its row at every corner (1.6% at ff the largest), and its mean is within 1.7%. Its eye is more open and its jitter smaller than
 the transistors', and its compliance knee is static while most of the flatness loss at ss is dynamic, so eye height,
@@ -497,13 +504,13 @@ best over the row's corners and conditions.
      - As the eye height.
    * - ``mod_trimmed``
      - 3.8 to 4.2 mA
-     - 3.04 to 4.31 mA, 28 of the 36 runs outside; least 3.22, 3.19 and 3.04 mA at tt, ss and ff
+     - 3.05 to 4.30 mA, 29 of the 36 runs outside; least 3.20, 3.17 and 3.05 mA at tt, ss and ff
      - After a trim at 27 C the eye-centre amplitude over the settled one falls between -20 and 85 C, and the settled
        amplitude drifts, because the front end does not switch the pre-driver fully when hot; at 3.15 V and Vf 2.3 V
        the out cascode leaves saturation.
    * - ``flatness``
      - at most 5%
-     - 11.6, 10.3 and 9.2% at ss (85, 27 and -20 C)
+     - 11.9, 10.6 and 9.5% at ss (85, 27 and -20 C)
      - The out cascode needs 0.54 V at ss and 85 C. Wider cascodes met the row but ran the trim out of code at ff.
    * - ``edge_share``
      - -5 to 5%
@@ -515,7 +522,7 @@ best over the row's corners and conditions.
      - The front end does not steer the pre-driver's tail fully when hot; the swing loop holds the settled swing
        within 1.2 to 2.6% at tt and ss in the output driver's gate bench.
 
-The stretch rows ``ddj_stretch`` (24.6 ps at ss against 12 ps) and ``flatness_2v5`` (20.0 to 22.2% against 5%) are
+The stretch rows ``ddj_stretch`` (24.6 ps at ss against 12 ps) and ``flatness_2v5`` (20.4 to 22.6% against 5%) are
 missed too and gate nothing. The project's rows ``eye_step_per_code`` and ``amplifier_limits`` and four rows of the output
 driver's own configuration are missed as well (README, Results). The causes and the attempts made are recorded in the
 design notes, in the sections Compliance at the top of the forward-voltage range, Code range across corners and Gate

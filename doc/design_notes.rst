@@ -1153,3 +1153,54 @@ In the sign-off run the row ``lv_stress_low_bias`` reads 1.14, 1.15 and 1.19 V a
 are the receiver's input gates at tt and ff and the out side's keep-alive at ss, mod code 63, none of them in the bias
 path. Every other row keeps its status, but flatness at ss grew from 7.5, 8.4 and 9.6% to 9.2, 10.3 and 11.6% (-20,
 27 and 85 C); that run was not taken apart, so the cause is not known.
+
+Bias cascode gate after power-up
+--------------------------------
+The replica that sets vcb had a second stable state with no current in it. XM25 sinks from vcb only what passes
+through XM23, whose gate is vcb. At power-up C2 lifts vcb with vddh, so XM23 is off, XM24 and XM25 carry nothing, and
+the diode XM26 is reversed, with only leakage to pull vcb down. With vcb near vddh the bias cascode is off and the
+bias DAC's current never reaches out: from every node at 0 V the VCSEL carried 6.2 mA where the operating point
+gives 8.9 mA (tt, codes 40 and 25, a static one), and no bias code moved it. Every channel bench starts from a DC
+operating point, where ngspice mostly found the biased state; the supply-order deck judged only the lv stress of its
+ramps, and the replica had been judged by its loop gain about the biased state, not by its states.
+
+The bench ``power_up`` (rows ``startup_state`` and ``startup_current``) starts every node at 0 V and ramps vdd, vddh
+and iref in 10 us together, vddh first and vdd first, and in 1 us together, with the code pins on vdd at codes 40 and
+25 and a static one at the pins. A fifth case computes the operating point with vcb held at vddh through a switch and
+then releases it. Each case runs at the corner's temperature and at both temperature ends, and is judged 5 us after
+the last ramp against the DC operating point, on every node at a transistor terminal (the extraction's loose metal
+has no DC state) and on the VCSEL current. On the old design at tt it read 1849 mV (vcb) and 30.4%.
+
+The first attempt mends it. XM29, an hv NMOS of 0.4/0.45 um on the gate (vcasn) and source (fixed_low) of the fixed
+sink XM27, draws 1/26 of the fixed 50 uA from vcb instead of vcb_top. The diode XM26 then conducts whenever iref is
+present, so vcb cannot rest above the diode's level, XM23 turns on and the replica has no state without current. R30
+carries the same total as before, and the diode's current grows by 1.4 to 2.3 uA (0.15 uA at ss and code 63, where
+vcb sits at 0.44 V); vcb at codes 40 and 25 falls from 1.464 to 1.447 V at tt. The current comes from nbias, so every
+bias still comes from iref.
+
+After the change ``power_up`` reads under 0.01 mV on every node and under 1e-6% on the current at tt, ss and ff, and
+vcb, the bias node and the VCSEL current settle within 0.15, 0.34 and 0.01 us of a 1 us ramp (tt, ss, ff) and within
+0.52, 0.65 and 0.40 us of the release of vcb; the 10 us ramps end settled (``signoff sim signoff/laser_driver.toml
+power_up``). At bias code 0 XM21 is off, and the bias node now rests one cascode threshold over vcb, 0.40 to 0.47 V
+under vddh (0.10 to 0.14 V before); at codes 1, 25 and 63 it sits 0.32 to 0.37, 0.41 to 0.45 and 0.34 to 0.54 V under
+vddh, with XM21 in saturation (mod code 40, DC, output driver and modulation DAC extracted). ``lv_stress_low_bias``
+reads 1.14, 1.15 and 1.19 V (tt, ss, ff), the same worst pairs as before.
+
+In the sign-off run of the change, flatness at ss and 27 C first read 116%: at Vf 1.6 V ngspice's dynamic gmin, true
+gmin and source stepping all failed, and the operating point came from its transient ramp of the sources, which
+stops long before the board's 100 nF coupling capacitors charge. The receiver's common-mode node sat at 0.063 V, its
+tail carried nothing, and the eye read 0.06 mA; the state was no DC solution. The same point with the sparse
+solver's pivot threshold at 1e-2, as the code-write bench uses, or with gmin at 1e-11, converges by dynamic gmin
+stepping; with the circuit before the change it converged at the default threshold. It was the only run of the
+sign-off run that fell back. The channel benches now read ngspice's lines for that fallback and run such a point
+once more with the pivot threshold at 1e-2, and fail if it falls back again; a run that does not fall back is run
+as before. The start-up bench fails on any fallback of its operating points.
+
+In the CI run of the change every row keeps its status. The channel runs trim to the same codes and read the same eye
+(2.96, 2.45 and 2.90 mA, 19.5, 24.6 and 17.2 ps) and bias movement within 0.02 points, and flatness at ss reads 9.5,
+10.6 and 11.9% (9.2, 10.3 and 11.6% before; the rise was not traced). The mismatch samples are other dice, because the
+added device changes each fixed seed's draws: mod_trimmed spans 3.05 to 4.30 mA (3.04 to 4.31 before) and the samples
+trim to mod codes 33 to 38, 20 to 32 and 41 to 45 (39 to 40, 28 to 33 and 46 to 47 before). Two ss samples trim under
+28, to 20 and 27; at the eye centre the one at 20 gains only 29 uA a code, so its die's offset of 0.36 mA moves its
+trim by 12 codes. The old dice were not run on the new circuit. The channel run, which ``mod_code_range`` judges,
+trims to 29.

@@ -557,3 +557,8 @@ Later findings
        and 1.55 V (ss).
      - A bias DAC replica sets that gate from the bias code.
      - Row ``lv_stress_low_bias``.
+   * - PU1
+     - high
+     - Power-up from 0 V: the vcb replica stayed off, and the VCSEL carried 6.2 of 8.9 mA at tt.
+     - An hv NMOS draws 2 uA of the fixed 50 uA from vcb.
+     - Rows ``startup_state`` and ``startup_current``.

@@ -24,55 +24,59 @@ layouts.
 
 ## Results
 
-The figures below come from `signoff run signoff/laser_driver.toml` on the commit "Bias cascode gate from a replica of
-the bias path", run in the working tree before the CI run of the same sources, with the output driver and the modulation DAC taken from their extracted
+The figures below come from `signoff run signoff/laser_driver.toml` in the CI run (`.ci/run` in a fresh clone) of the
+commit "Channel runs whose operating point falls back to a source ramp run again with a stricter pivot", with the output driver and the modulation DAC taken from their extracted
 layouts (capacitance only, parallel fingers merged) and the other blocks from their schematics: PRBS7 at 10 Gb/s, 200 mVppd at the pins, trim to 4 mA and
 6 mA at 27 C for each corner, then the run at the corner. Every eye is judged on the running channel (see Trim). The
 trim rows run both temperature ends and both vddh ends at each corner with three fixed-seed mismatch samples. signoff
 labels these figures "schematic"; the cell netlist of every run says that output_driver and mod_dac are "extracted by
-the project". The status is signoff's verdict. The previous column gives the design whose bias cascode shared the steering
-cascodes' gate, from the CI run of the commit "Benches and figures on the code-following replica", and the model column the Verilog-A model's figures from the model bench, on PRBS7 at the
+the project". The status is signoff's verdict. The previous column gives the design whose bias cascode gate replica had a state
+without current, from the working-tree run of the commit "Bias cascode gate from a replica of the bias path", and the model column the Verilog-A model's figures from the model bench, on PRBS7 at the
 fixed codes 40 and 25, beside the transistors' at the same codes.
 
 | Row | Limit | tt | ss | ff | Status | Previous (tt, ss, ff) | Model, codes 40 and 25 (tt, ss, ff) |
 |---|---|---|---|---|---|---|---|
 | function, bit errors | 0 | 0 | 0 | 0 | met | 0, 0, 0 | |
-| eye_height, junction current | ≥ 2.8 mA | 2.96 | 2.45 | 2.90 | not met (met at tt and ff) | 2.97, 2.46, 2.90 | 3.58, 3.03, 3.59 (transistors 3.04, 2.35, 3.09) |
-| ddj | ≤ 20 ps | 19.5 | 24.6 | 17.2 | not met (met at tt and ff) | 19.4, 24.5, 17.0 | 5.5, 7.5, 2.0 (transistors 18.9, 22.4, 13.9) |
+| eye_height, junction current | ≥ 2.8 mA | 2.96 | 2.45 | 2.90 | not met (met at tt and ff) | 2.96, 2.45, 2.90 | 3.58, 3.03, 3.59 (transistors 3.04, 2.35, 3.09) |
+| ddj | ≤ 20 ps | 19.5 | 24.6 | 17.2 | not met (met at tt and ff) | 19.5, 24.6, 17.2 | 5.5, 7.5, 1.9 (transistors 18.9, 22.4, 13.9) |
 | lv_stress, PRBS7 run | ≤ 1.26 V | 1.14 | 1.11 | 1.19 | met | 1.14, 1.11, 1.19 | |
-| lv_stress_low_bias, PRBS7 at bias code 0 under mod codes 40 and 63, bias code 1 under 63 | ≤ 1.26 V | 1.14 | 1.15 | 1.19 | met | 1.45 at tt (not run at ss and ff) | |
+| lv_stress_low_bias, PRBS7 at bias code 0 under mod codes 40 and 63, bias code 1 under 63 | ≤ 1.26 V | 1.14 | 1.15 | 1.19 | met | 1.14, 1.15, 1.19 | |
 | lv_stress_supply_order | ≤ 1.26 V | 1.18 | 1.21 | 1.23 | met | 1.18, 1.21, 1.23 | |
-| power, vdd and vddh | ≤ 130 mW | 123.7 | | | met | 123.2 | |
-| mod_trimmed | 3.8 to 4.2 mA | 3.22 to 4.22 | 3.19 to 4.12 | 3.04 to 4.31 | not met | 3.14 to 4.28, 3.26 to 4.15, 2.94 to 4.38 | |
-| bias_trimmed | 5.7 to 6.3 mA | 5.80 to 6.11 | 5.72 to 6.14 | 5.82 to 6.21 | met | 5.78 to 6.10, 5.72 to 6.15, 5.84 to 6.20 | |
-| mod_untrimmed (reported) | | 3.58 to 4.25 | 3.87 to 4.49 | 3.11 to 3.94 | | 3.48 to 4.57, 3.76 to 4.81, 3.03 to 4.22 | |
-| bias_untrimmed (reported) | | 6.41 to 6.70 | 6.29 to 6.60 | 6.53 to 6.81 | | 6.19 to 6.97, 6.07 to 6.87, 6.29 to 7.10 | |
-| flatness, 1.6 to 2.3 V, ss at -20, 27, 85 C | ≤ 5% | | 9.2, 10.3, 11.6 | | not met | 7.5, 8.4, 9.6 | not modelled: the model's knee is static, see Model |
-| flatness_2v5 (stretch) | ≤ 5% | | 20.0 to 22.2 | | not met | 17.0 to 19.2 | |
-| model_agreement | ≤ 5% | 0.34 | 0.76 | 1.61 | met | 0.39, 0.73, 1.66 | amplitude 4.12, 3.92, 4.00 mA (transistors 4.13, 3.89, 4.06) |
+| startup_state, every transistor node 5 us after a power-up from 0 V or a release of vcb from vddh, against the DC operating point | ≤ 20 mV | < 0.001 | < 0.001 | < 0.001 | met | 1849 at tt (not run at ss and ff) | |
+| startup_current, the VCSEL current in the same runs | ≤ 0.5% | < 0.001 | < 0.001 | < 0.001 | met | 30.4 at tt (not run at ss and ff) | |
+| power, vdd and vddh | ≤ 130 mW | 123.7 | | | met | 123.7 | |
+| mod_trimmed | 3.8 to 4.2 mA | 3.20 to 4.28 | 3.17 to 4.17 | 3.05 to 4.30 | not met | 3.22 to 4.22, 3.19 to 4.12, 3.04 to 4.31 | |
+| bias_trimmed | 5.7 to 6.3 mA | 5.81 to 6.10 | 5.77 to 6.09 | 5.90 to 6.14 | met | 5.80 to 6.11, 5.72 to 6.14, 5.82 to 6.21 | |
+| mod_untrimmed (reported) | | 3.64 to 4.56 | 3.91 to 4.80 | 3.17 to 4.22 | | 3.58 to 4.25, 3.87 to 4.49, 3.11 to 3.94 | |
+| bias_untrimmed (reported) | | 6.65 to 6.99 | 6.51 to 6.88 | 6.77 to 7.12 | | 6.41 to 6.70, 6.29 to 6.60, 6.53 to 6.81 | |
+| flatness, 1.6 to 2.3 V, ss at -20, 27, 85 C | ≤ 5% | | 9.5, 10.6, 11.9 | | not met | 9.2, 10.3, 11.6 | not modelled: the model's knee is static, see Model |
+| flatness_2v5 (stretch) | ≤ 5% | | 20.4 to 22.6 | | not met | 20.0 to 22.2 | |
+| model_agreement | ≤ 5% | 0.33 | 0.79 | 1.61 | met | 0.34, 0.76, 1.61 | amplitude 4.11, 3.92, 3.99 mA (transistors 4.13, 3.89, 4.06) |
 
 The project's own rows on the channel bench show whether the DAC sets the modulation:
 
 | Row | Limit | tt | ss | ff | Status | Previous (tt, ss, ff) |
 |---|---|---|---|---|---|---|
 | mod_code_range, trimmed mod code | 28 to 52 | 37 | 29 | 43 | met | 37, 29, 43 |
-| mod_running_trimmed, trim pattern at the trimmed codes, 27 C | 3.8 to 4.2 mA | 3.99 | 4.00 | 3.99 | met | 3.99, 4.01, 3.99 |
-| mod_range_top, trim pattern at mod code 63 and bias code 25, 27 C, three samples | ≥ 4.0 mA | 5.06 to 5.09 | 5.24 to 5.30 | 4.61 to 4.81 | met | 4.82 to 5.26, 5.06 to 5.38, 4.32 to 5.10 |
-| edge_share, eye centre against settled, -20 and 85 C | ±5% | +12.1, -7.4 | +57.1, +23.3 | -7.8, -20.8 | not met | +12.2, -7.4, +57.6, +23.7, -7.8, -20.8 |
-| step_per_code, settled, codes 38 to 42 | 90 to 110 uA | 109.8 | 104.4 | 109.4 | met | 109.3, 103.1, 109.3 |
-| eye_step_per_code, eye centre, codes 32 to 48 | ≥ 80 uA | 48.6 | 40.1 | 53.3 | not met | 47.6, 38.8, 52.5 |
+| mod_running_trimmed, trim pattern at the trimmed codes, 27 C | 3.8 to 4.2 mA | 3.99 | 4.00 | 3.99 | met | 3.99, 4.00, 3.99 |
+| mod_range_top, trim pattern at mod code 63 and bias code 25, 27 C, three samples | ≥ 4.0 mA | 5.15 to 5.36 | 5.30 to 5.49 | 4.69 to 5.14 | met | 5.06 to 5.09, 5.24 to 5.30, 4.61 to 4.81 |
+| edge_share, eye centre against settled, -20 and 85 C | ±5% | +12.1, -7.4 | +57.1, +23.3 | -7.8, -20.8 | not met | +12.1, -7.4, +57.1, +23.3, -7.8, -20.8 |
+| step_per_code, settled, codes 38 to 42 | 90 to 110 uA | 109.8 | 104.3 | 109.4 | met | 109.8, 104.4, 109.4 |
+| eye_step_per_code, eye centre, codes 32 to 48 | ≥ 80 uA | 48.6 | 40.0 | 53.2 | not met | 48.6, 40.1, 53.3 |
 | swing_temperature, settled pre-driver swing, -20 against 85 C | ≤ 3% | 13.6 | 12.2 | 19.6 | not met | 13.6, 12.2, 19.6 |
-| bias_movement, bias DAC output with the data | ≤ 2% | 0.43 | 0.55 | 0.48 | met | 0.54, 0.51, 0.63 |
-| amplifier_limits, gate swing at 150 against 250 mVppd | ≤ 2% | 7.4 | 11.6 | 5.4 | not met | 7.4, 11.6, 5.5 |
+| bias_movement, bias DAC output with the data | ≤ 2% | 0.43 | 0.57 | 0.47 | met | 0.43, 0.55, 0.48 |
+| amplifier_limits, gate swing at 150 against 250 mVppd | ≤ 2% | 7.4 | 11.6 | 5.4 | not met | 7.4, 11.6, 5.4 |
 
 The settled amplitude of long runs moves 6.8, 12.3 and 2.8% between -20 and 85 C (tt, ss, ff), printed by the
 channel bench as `settled_change_pct`.
 
-Every trim ends in range: at code 63 the weakest sample at ff still reaches 4.61 mA, and the trimmed mod codes span
-39 to 40 at tt, 28 to 33 at ss and 46 to 47 at ff over the mismatch samples (bias codes 16 to 26). The mismatch
-samples are not the previous column's dice: the bias DAC's replica adds devices to the netlist, and each fixed seed
-then draws another die. Flatness at ss is 1.7 to 2.0 points worse than in the previous run, and the cause was not
-traced (design notes, Bias cascode gate at low bias codes).
+Every trim ends in range: at code 63 the weakest sample at ff still reaches 4.69 mA, and the trimmed mod codes span
+33 to 38 at tt, 20 to 32 at ss and 41 to 45 at ff over the mismatch samples (bias codes 16 to 26). Two of the ss
+samples trim under 28, the least code that row `mod_code_range` keeps for the VCSEL's spread; that row judges the
+channel run alone, which trims to 29. At the eye centre one ss sample gains only 29 uA a code (the edge charge of
+row `eye_step_per_code`), so an offset of 0.36 mA moves its trim by 12 codes. The mismatch samples are not the
+previous column's dice: the bias DAC gains a device, and each fixed seed then draws another die; the old dice were
+not run on the new circuit.
 
 The drawn blocks' own configurations judge them alone, extracted. `signoff/output_driver.toml` holds the steered step
 into the VCSEL load with a 4.0 mA tail (3.89, 3.85 and 3.89 mA against 3.8 to 4.1), the gate drive at mod code 52 at
@@ -135,7 +139,7 @@ patterns, so the time constants are fitted on the running channel. `make prbs15`
 `make linearity` records both DACs' DNL and INL over all 64 codes at each corner on
 transistors in `doc/records/linearity.csv`.
 
-The model matches the eye-centre amplitude within 1.7% at every corner (0.34, 0.76 and 1.61% at tt, ss and ff in the
+The model matches the eye-centre amplitude within 1.7% at every corner (0.33, 0.79 and 1.61% at tt, ss and ff in the
 run of Results) and the mean within 1.7%. Its eye is more
 open and its jitter smaller than the transistors' (table above), and its compliance is a static knee, while most of
 the flatness loss at ss is dynamic, so eye height, jitter and flatness are to be taken from the transistors.
@@ -149,9 +153,13 @@ temperature), which keeps the cascode on through its off bits, and the out side'
 bias DAC's current reaches out through its own 100 um hv PMOS cascode, so the bias mirror never sees the data. That
 cascode's gate (vcb) comes from a replica of the bias path in the bias DAC: a spare unit of its output mirror, through
 a 1/32 copy of the bias cascode and a 2:1 hv NMOS mirror, draws I_bias/64 through a 1/64 diode of the cascode on 4.8
-kohm, which also carries a fixed 50 uA. The gate then follows the bias code and not the mod code, and the bias node
-sits 0.10 to 0.14 V under vddh at bias code 0, 0.40 to 0.45 V at code 25 and 0.44 to 0.57 V at code 63 (tt, ss and ff
-at their own temperatures, DC on the schematic). The steering cascodes' gate comes from an hv PMOS replica under 4.0
+kohm, which also carries a fixed 50 uA. A small hv NMOS beside the fixed sink draws up to 2.3 uA of those 50 uA from
+vcb through the diode, so the diode conducts whenever iref is present and the replica has no state without current:
+after a power-up, or a release of vcb from vddh, vcb falls to its biased level within 0.65 us, and the row
+`startup_state` shows it at every corner and both temperature ends. The gate then follows the bias code and not the
+mod code, and the bias node sits 0.40 to 0.47 V under vddh at bias code 0, 0.32 to 0.37 V at code 1, 0.41 to 0.45 V
+at code 25 and 0.34 to 0.54 V at code 63 (mod code 40, tt, ss and ff at their own temperatures, DC with the output
+driver and the modulation DAC extracted). The steering cascodes' gate comes from an hv PMOS replica under 4.0
 kohm that carries 45 uA from the reference and I_dac/64 from the modulation DAC (a spare unit of its output mirror,
 I_dac/32, through a 2:1 hv NMOS mirror), so the replica runs near the on cascode's density at every code. The switch
 drains then sit 0.38, 0.45 and 0.54 V under vddh at mod codes 25, 40 and 63 (tt, 27 C, DC on the extracted DAC), and
@@ -246,7 +254,7 @@ ramps at ff and 85 C, can also take sg13_lv devices past 1.26 V.
 | limiting_amp | vdd | two lv NMOS CML stages with rppd loads, driving the pre-driver pair | 2.5 mA and 6.7 mA, tails biased at 1.7 uA/um from nbias |
 | output_driver | vddh, vdd | pre-driver with a swing loop and an off-level regulator, lv PMOS switches, hv steering cascodes with lv PMOS keep-alives, bias cascode with its gate on vcb, 0.8 pF feed-forward, cascode bias | 20 mA pre-driver, 1.9 mA a keep-alive, 0.6 mA of loops and replicas |
 | mod_dac | vdd, vddh | 63 lv NMOS units of 12.5 uA (one m-instance a bit) on a unit diode, hv NMOS cascode, lv PMOS mirror 4:32 of 1 um length, a spare mirror unit that adds I_dac/64 to the cascode replica's current on vcp | 4 mA out at code 40, 0.13 mA in the room leg |
-| bias_dac | vdd, vddh | as mod_dac, and a replica of the bias path (a spare mirror unit, 1/32 and 1/64 copies of the bias cascode, 4.8 kohm) that sets the bias cascode's gate vcb from the bias code | 2.5 mA out at code 25, 0.18 mA in the replica |
+| bias_dac | vdd, vddh | as mod_dac, and a replica of the bias path (a spare mirror unit, 1/32 and 1/64 copies of the bias cascode, 4.8 kohm, 2 uA drawn from vcb) that sets the bias cascode's gate vcb from the bias code | 2.5 mA out at code 25, 0.18 mA in the replica |
 | reference | vdd, vddh | lv NMOS diode for iref, two 100 uA sinks and a 45 uA sink under hv NMOS cascodes, the cascode gate vcasn from an lv and an hv diode in series | 0.45 mA |
 
 Every CML load pair in the vdd domain hangs from vdd through a shared rppd, and every CML output has a bleeder, so no
@@ -307,10 +315,12 @@ schematics), `make pictures` redraws the layout pictures, `make blocks` runs eac
 block's own bench in `benches/blocks/` at tt, and `make datasheet` redraws the datasheet's plots and table from the
 last sign-off run. `make prbs15` and `make linearity` make the long records, outside CI.
 
-A whole CI run (`.ci/run` in a fresh clone, empty HOME) took 5316 s of wall time on eight cores on commit b364028,
-against an aim of 30 minutes. The aim is missed. The channel configuration's rows take about 80 minutes of it (4828 s):
-the trim bench's 36 trims, the channel, flatness, range and model benches, each judged after more than 40 ns of data;
-how that time splits between the benches was not measured. The output driver's rows take about 3 minutes (182 s).
+A whole CI run (`.ci/run` in a fresh clone, empty HOME) took 6249 s of wall time on eight cores on the commit "Channel
+runs whose operating point falls back to a source ramp run again with a stricter pivot", against an aim of 30 minutes,
+while a flatness bench ran beside it for its first half hour. The aim is missed. The channel configuration's rows take
+about 95 minutes of it (5726 s): the trim bench's 36 trims, the channel, flatness, range, low-bias, start-up and model
+benches, each judged after more than 40 ns of data where it runs data; how that time splits between the benches was
+not measured. The output driver's rows take about 3 minutes (198 s).
 
 ## Repository
 
