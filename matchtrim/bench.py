@@ -103,18 +103,27 @@ def source_lines(bits):
             "rinp inp_drive inp_board 50", "rinn inn_drive inn_board 50", "cinp inp_board inp 100n", "cinn inn_board inn 100n"]
 
 
-def deck(root, folder, saves, corner_vdd, corner_vddh):
-    bits = lambda: [f".param mod_b{bit}=0 bias_b{bit}=0" for bit in range(6)]
-    codes = []
+def includes(root):
+    """The corner's header, the cells, the top level and the VCSEL model."""
+    return [f'.include "{environment("header")}"', f'.include "{environment("netlist")}"',
+            f'.include "{root / "spice/laser_driver.spice"}"', f'.include "{root / "benches/vcsel.spice"}"']
+
+
+def code_pins(drive):
+    """Every code pin through its 1 kohm source resistance; drive(group, bit) gives the pin's source line."""
+    lines = []
     for group in ("mod", "bias"):
         for bit in range(6):
-            codes += [f"v{group}{bit} {group}{bit}_drive 0 {{supply_vdd*{group}_b{bit}}}", f"r{group}{bit} {group}{bit}_drive {group}{bit} 1k"]
+            lines += [drive(group, bit), f"r{group}{bit} {group}{bit}_drive {group}{bit} 1k"]
+    return lines
+
+
+def deck(root, folder, saves, corner_vdd, corner_vddh):
+    bits = lambda: [f".param mod_b{bit}=0 bias_b{bit}=0" for bit in range(6)]
+    codes = code_pins(lambda group, bit: f"v{group}{bit} {group}{bit}_drive 0 {{supply_vdd*{group}_b{bit}}}")
     lines = [
         "* matchtrim channel, trim pattern then PRBS7",
-        f'.include "{environment("header")}"',
-        f'.include "{environment("netlist")}"',
-        f'.include "{root / "spice/laser_driver.spice"}"',
-        f'.include "{root / "benches/vcsel.spice"}"',
+        *includes(root),
         f".param supply_vdd={corner_vdd} supply_vddh={corner_vddh} vf_offset=0",
         *bits(),
         ".options method=gear reltol=1e-4",
@@ -417,16 +426,11 @@ def power_up_deck(root, folder, corner_vdd, corner_vddh):
     """The channel from 0 V: supplies, iref and the code pins ramp, a static one at the input, no board capacitors."""
     delay = POWER_UP_DELAY
     ramp = lambda lo, start, top: f"pwl(0 {{{lo}}} {{{delay}+{start}}} {{{lo}}} {{{delay}+{start}+ramp}} {{{top}}})"
-    codes = []
-    for group, code in (("mod", MOD_NOMINAL), ("bias", BIAS_NOMINAL)):
-        for bit in range(6):
-            codes += [f"e{group}{bit} {group}{bit}_drive 0 vdd 0 {(code >> bit) & 1}", f"r{group}{bit} {group}{bit}_drive {group}{bit} 1k"]
+    code = {"mod": MOD_NOMINAL, "bias": BIAS_NOMINAL}
+    codes = code_pins(lambda group, bit: f"e{group}{bit} {group}{bit}_drive 0 vdd 0 {(code[group] >> bit) & 1}")
     lines = [
         "* matchtrim channel, power-up from every node at 0 V, or from vcb held at vddh",
-        f'.include "{environment("header")}"',
-        f'.include "{environment("netlist")}"',
-        f'.include "{root / "spice/laser_driver.spice"}"',
-        f'.include "{root / "benches/vcsel.spice"}"',
+        *includes(root),
         f".param supply_vdd={corner_vdd} supply_vddh={corner_vddh} start_vdd=0 start_vddh=0 ramp=10u on=0 hold=0",
         ".options method=gear reltol=1e-4",
         f"vvdd vdd 0 {ramp('on*supply_vdd', 'start_vdd', 'supply_vdd')}",
