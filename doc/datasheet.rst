@@ -383,13 +383,14 @@ loops, the swing loop and the off-level regulator, whose step responses are rows
 The modulation DAC's room leg, which adds I_dac/64 to the steering cascodes' replica, depends on the cascode gate only
 through its own output conductance (a loop gain under 0.01, DC on the extracted DAC), so it is not a feedback loop.
 The same holds for the bias DAC's replica, which sets the bias cascode's gate vcb: 1 uA into vcb moves the replica's
-sink by 5 to 33 nA at bias codes 25 and 63 (a loop gain under 0.04, tt, ss and ff, DC with the output driver and the
-modulation DAC extracted), except at ss and code 63, where the sink's own drain conductance at vcb = 0.44 V takes
+sink by 5 to 33 nA at bias codes 25 and 63 (a loop gain under 0.04, tt, ss and ff, DC operating points run by hand on
+the sign-off run's netlists, output driver and modulation DAC extracted), except at ss and code 63, where the sink's own drain conductance at vcb = 0.44 V takes
 0.25 uA more and opposes the change. The replica has no state without current: an hv NMOS beside its fixed 50 uA sink
 draws up to 2.3 uA of that current from vcb through the replica's diode, so the diode conducts whenever iref is
 present and vcb cannot rest at vddh. After a power-up from 0 V, or a release of vcb from vddh, vcb falls to its biased
 level within 0.65 us, and the rows ``startup_state`` and ``startup_current`` show the whole channel at its operating
-point 5 us later at every corner and both temperature ends. No block biases itself, because every bias comes from
+point 5 us later at every corner and both temperature ends (bench ``power_up`` of the sign-off run, output driver and
+modulation DAC extracted). No block biases itself, because every bias comes from
 the current into iref.
 
 Behavioural model

@@ -1181,9 +1181,12 @@ bias still comes from iref.
 After the change ``power_up`` reads under 0.01 mV on every node and under 1e-6% on the current at tt, ss and ff, and
 vcb, the bias node and the VCSEL current settle within 0.15, 0.34 and 0.01 us of a 1 us ramp (tt, ss, ff) and within
 0.52, 0.65 and 0.40 us of the release of vcb; the 10 us ramps end settled (``signoff sim signoff/laser_driver.toml
-power_up``). At bias code 0 XM21 is off, and the bias node now rests one cascode threshold over vcb, 0.40 to 0.47 V
+power_up``, output driver and modulation DAC extracted; the CI run reads the same). The waveforms at ss and 85 C fall
+monotonically: the bleed slews vcb down at about 1.1 V/us until XM23 conducts, then vcb lands on its level with no
+undershoot. At bias code 0 XM21 is off, and the bias node now rests one cascode threshold over vcb, 0.40 to 0.47 V
 under vddh (0.10 to 0.14 V before); at codes 1, 25 and 63 it sits 0.32 to 0.37, 0.41 to 0.45 and 0.34 to 0.54 V under
-vddh, with XM21 in saturation (mod code 40, DC, output driver and modulation DAC extracted). ``lv_stress_low_bias``
+vddh, with XM21 in saturation (mod code 40, DC operating points run by hand, output driver and modulation DAC
+extracted). ``lv_stress_low_bias``
 reads 1.14, 1.15 and 1.19 V (tt, ss, ff), the same worst pairs as before.
 
 In the sign-off run of the change, flatness at ss and 27 C first read 116%: at Vf 1.6 V ngspice's dynamic gmin, true

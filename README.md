@@ -156,10 +156,11 @@ a 1/32 copy of the bias cascode and a 2:1 hv NMOS mirror, draws I_bias/64 throug
 kohm, which also carries a fixed 50 uA. A small hv NMOS beside the fixed sink draws up to 2.3 uA of those 50 uA from
 vcb through the diode, so the diode conducts whenever iref is present and the replica has no state without current:
 after a power-up, or a release of vcb from vddh, vcb falls to its biased level within 0.65 us, and the row
-`startup_state` shows it at every corner and both temperature ends. The gate then follows the bias code and not the
+`startup_state` shows it at every corner and both temperature ends (bench `power_up` in the run of Results, output
+driver and modulation DAC extracted). The gate then follows the bias code and not the
 mod code, and the bias node sits 0.40 to 0.47 V under vddh at bias code 0, 0.32 to 0.37 V at code 1, 0.41 to 0.45 V
-at code 25 and 0.34 to 0.54 V at code 63 (mod code 40, tt, ss and ff at their own temperatures, DC with the output
-driver and the modulation DAC extracted). The steering cascodes' gate comes from an hv PMOS replica under 4.0
+at code 25 and 0.34 to 0.54 V at code 63 (mod code 40, tt, ss and ff at their own temperatures, DC operating points run by
+hand on the netlists of the run of Results, output driver and modulation DAC extracted). The steering cascodes' gate comes from an hv PMOS replica under 4.0
 kohm that carries 45 uA from the reference and I_dac/64 from the modulation DAC (a spare unit of its output mirror,
 I_dac/32, through a 2:1 hv NMOS mirror), so the replica runs near the on cascode's density at every code. The switch
 drains then sit 0.38, 0.45 and 0.54 V under vddh at mod codes 25, 40 and 63 (tt, 27 C, DC on the extracted DAC), and
